@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Calibrates at the corner, then drives two tones at 2.44 and 2.46 GHz and reads IIP3."""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+WORK = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+
+# available power of each tone from the 50 ohm source
+TONE_DBM = -25.0
+TONE_VOLTS = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5
+
+DECK = f"""almada_lna two-tone bench
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/spice/lna_core.spice
+.include {ROOT}/spice/lna_analog.spice
+.include {ROOT}/benches/calibration.spice
+.model cal_model d_cosim simulation="{ROOT}/build/lna_cal_cosim.so"
+
+* two tones from 50 ohm through the board DC block, after CAL_DONE
+vtone1 rf_src mid sin(0 {TONE_VOLTS:.6g} 2.44g 2.0u 0 0)
+vtone2 mid 0 sin(0 {TONE_VOLTS:.6g} 2.46g 2.0u 0 0)
+rrf rf_src rf_board 50
+cblock rf_board rfin 15p
+
+* mixer input behind its DC block
+cmixdc rfout mix 5p
+rmix mix 0 1k
+cmix mix 0 70f
+
+* forces a time point every 5 ps while the tones run
+vtick tick 0 pulse(0 1m 2.0u 2.5p 2.5p 0 5p)
+rtick tick 0 1meg
+
+* the default tolerance leaves a numerical floor near the third-order products
+.options reltol=1e-4
+
+.control
+save v(mix) v(rfin) v(cal_done_pin)
+tran 5p 2.1u 2.04u 2n
+meas tran done_level find v(cal_done_pin) at=2.05u
+echo "result done_level $&done_level"
+linearize v(mix) v(rfin)
+set wr_singlescale
+set wr_vecnames
+wrdata twotone.txt v(mix) v(rfin)
+.endc
+.end
+"""
+
+
+def main():
+    deck = os.path.join(WORK, "twotone.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK)
+    with open(os.path.join(WORK, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", deck], cwd=WORK, capture_output=True, text=True)
+    with open(os.path.join(WORK, "twotone.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0 or re.search(r"^\s*Error|fatal", run.stdout + run.stderr, re.M | re.I):
+        sys.exit("iip3: ngspice failed, see twotone.log")
+
+    # calibration must be over before the tones start
+    done = re.search(r"^result done_level (\S+)$", run.stdout, re.M)
+    try:
+        done_level = float(done.group(1))
+    except (AttributeError, ValueError):
+        sys.exit("iip3: CAL_DONE was not measured")
+    if done_level < 0.9:
+        sys.exit("iip3: CAL_DONE was still low when the tones were measured")
+
+    tool = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "iip3.py"), "twotone.txt",
+                           "--pin-dbm", str(TONE_DBM), "--start", "2.05e-6", "--stop", "2.1e-6"],
+                          cwd=WORK, capture_output=True, text=True)
+    sys.stderr.write(tool.stderr)
+    sys.stdout.write(tool.stdout)
+    if tool.returncode != 0:
+        sys.exit("iip3: tools/iip3.py failed")
+
+
+if __name__ == "__main__":
+    main()

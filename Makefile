@@ -1,7 +1,11 @@
 RTL = rtl/lna_cal.sv rtl/lna_cal_cosim.sv
 COSIM_LIB = build/lna_cal_cosim.so
+CONFIG = signoff/almada_lna.toml
+CORNER ?= tt
 
-.PHONY: cosim clean
+.PHONY: all cosim typ cal tools-test test clean
+
+all: cosim
 
 cosim: $(COSIM_LIB)
 
@@ -12,6 +16,21 @@ $(COSIM_LIB): $(RTL)
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module lna_cal_cosim $(addprefix ../../,$(RTL)) < /dev/null
 	mv build/cosim/.so $@
+
+# whole circuit at 27 C and 1.8 V
+typ: $(COSIM_LIB)
+	signoff sim $(CONFIG) rf --corner tt
+	signoff sim $(CONFIG) startup --corner tt --samples 0
+
+# code sequence, final code and settled gain at one corner
+cal: $(COSIM_LIB)
+	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
+
+tools-test: $(COSIM_LIB)
+	python3 -m pytest -q tests
+
+test: tools-test
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ vstep tick 0 pulse(0 1m {t_quiet} 5p 5p 0 10p)
 rtick tick 0 1meg
 
 .control
-save v(rfin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin)
+save v(rfin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) v(step_pin)
 tran 200p 2.16u 0 2n
 
 * calibration time and held code
@@ -39,6 +39,12 @@ meas tran bit2 find v(code2_pin) at=2.15u
 meas tran bit3 find v(code3_pin) at=2.15u
 meas tran bit4 find v(code4_pin) at=2.15u
 let code = (16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0)/supply
+let code_now = (16*v(code4_pin) + 8*v(code3_pin) + 4*v(code2_pin) + 2*v(code1_pin) + v(code0_pin))/supply
+meas tran trial_1 find code_now when v(step_pin)=0.9 rise=1
+meas tran trial_2 find code_now when v(step_pin)=0.9 rise=2
+meas tran trial_3 find code_now when v(step_pin)=0.9 rise=3
+meas tran trial_4 find code_now when v(step_pin)=0.9 rise=4
+meas tran trial_5 find code_now when v(step_pin)=0.9 rise=5
 
 * power with the code held, and the peak while calibrating
 let p_mw = -v(vdd)*i(vdd)*1e3
@@ -64,6 +70,11 @@ meas tran pin_si integ pin_s from=2.119016u to=2.16u
 let gain_db = 10*log10((mix_ci^2 + mix_si^2)/(pin_ci^2 + pin_si^2))
 
 echo "cal_ns = $&cal_ns"
+echo "trial_1 = $&trial_1"
+echo "trial_2 = $&trial_2"
+echo "trial_3 = $&trial_3"
+echo "trial_4 = $&trial_4"
+echo "trial_5 = $&trial_5"
 echo "code = $&code"
 echo "gain_db = $&gain_db"
 echo "power_mw = $&power_mw"

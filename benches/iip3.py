@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Calibrates at the corner, then drives two tones at 2.44 and 2.46 GHz and reads IIP3."""
 import os
-import re
 import subprocess
 import sys
+
+from ngspice_run import simulate
 
 ROOT = os.getcwd()
 WORK = os.environ["SIGNOFF_DIR"]
@@ -55,23 +56,12 @@ wrdata twotone.txt v(mix) v(rfin)
 
 
 def main():
-    deck = os.path.join(WORK, "twotone.sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK)
-    with open(os.path.join(WORK, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck], cwd=WORK, capture_output=True, text=True)
-    with open(os.path.join(WORK, "twotone.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*Error|fatal", run.stdout + run.stderr, re.M | re.I):
-        sys.exit("iip3: ngspice failed, see twotone.log")
+    results = simulate(WORK, "twotone", DECK, "iip3")
 
     # calibration must be over before the tones start
-    done = re.search(r"^result done_level (\S+)$", run.stdout, re.M)
-    try:
-        done_level = float(done.group(1))
-    except (AttributeError, ValueError):
+    if "done_level" not in results:
         sys.exit("iip3: CAL_DONE was not measured")
+    done_level = results["done_level"]
     if done_level < 0.9:
         sys.exit("iip3: CAL_DONE was still low when the tones were measured")
 

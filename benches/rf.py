@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Calibrates at the corner, then runs .op, .ac, .sp and .noise at the held code."""
 import os
-import re
 import subprocess
 import sys
+
+from ngspice_run import simulate
 
 ROOT = os.getcwd()
 WORK = os.environ["SIGNOFF_DIR"]
@@ -106,26 +107,6 @@ wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
 """
 
 
-def simulate(name, text):
-    deck = os.path.join(WORK, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(WORK, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", deck], cwd=WORK, capture_output=True, text=True)
-    with open(os.path.join(WORK, name + ".log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*Error|fatal", run.stdout + run.stderr, re.M | re.I):
-        sys.exit(f"rf: ngspice failed in {name}, see {name}.log")
-    results = {}
-    for key, value in re.findall(r"^result (\w+) (\S+)$", run.stdout, re.M):
-        try:
-            results[key] = float(value)
-        except ValueError:
-            sys.exit(f"rf: {name} gave no number for {key}: {value!r}")
-    return results
-
-
 def need(results, *keys):
     missing = [key for key in keys if key not in results]
     if missing:
@@ -143,14 +124,14 @@ def figures_of(script, *args):
 
 
 def main():
-    calibration = simulate("calibration", CALIBRATION)
+    calibration = simulate(WORK, "calibration", CALIBRATION, "rf")
     code, m1_tran, replica_cal, _ = need(calibration, "code", "m1_tran", "replica_cal", "t_done")
     code = round(code)
 
     fill = dict(preamble=PREAMBLE, code=code, root=ROOT, m1=M1, replica=REPLICA, feed=STACK_FEED)
-    held = simulate("held", SMALL_SIGNAL.format(**fill))
+    held = simulate(WORK, "held", SMALL_SIGNAL.format(**fill), "rf")
     m1_op, feed_vds, feed_vdsat, gain = need(held, "m1_op", "feed_vds", "feed_vdsat", "gain")
-    simulate("sparams", SPARAMETERS.format(**fill))
+    simulate(WORK, "sparams", SPARAMETERS.format(**fill), "rf")
 
     print(f"code = {code}")
     print(f"m1_ma = {m1_op * 1e3:.4f}")

@@ -4,8 +4,9 @@
 * coupling from the stage output to the follower gate
 XCC OUT G sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* gate bias feed, far above RL so that it does not load the output
-XRB VG2B G VSS sky130_fd_pr__res_high_po_0p35 l=18
+* gate bias feed, about 5 kohm, above 20 RL so that it does not load the output, and low
+* enough that the follower gate settles within a bit after a code step, since the loop multiplies CC
+XRB VG2B G VSS sky130_fd_pr__res_high_po_0p35 l=4.2
 
 * follower in an isolated p-well with its body on its source, low VT for stack headroom
 XM2 VDD G FS FS sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=10.88 as=10.88 pd=79.35 ps=79.35

@@ -1,7 +1,7 @@
 almada_lna gain at the code that the typical corner settles to
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
-.param code=13
+.param code=10
 .include $ROOT/benches/held.spice
 
 * 50 ohm source through the board DC block

@@ -23,7 +23,7 @@ XMU4 N4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=4
 * DAC current into a wide PMOS diode, weak inversion for headroom in the stack feed
 XMPD NDAC NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96
 
-* stack feed at 1.25 IDAC, so that M1 runs 60 IDAC
+* stack feed at 1.25 IDAC, so that M1 runs 90 IDAC
 XMPS VG2B NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=58.7 ps=58.7
 
 * bias stack, M2 copy over M1 copy, one finger each
@@ -46,11 +46,11 @@ XM3C VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 
 * buffer sink bias, 40 uA into a 1/50 copy of MS
 XMPK VSINK NR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96
-XMSC VSINK VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMSC VSINK VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * buffer gate bias, copy of MB over a wide diode that sets the RFOUT level
 XMPG VBB NR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96
-XMBC VBB VBB NG NG sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMBC VBB VBB NG NG sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGC NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=10.32 ps=10.32
 
 * string source and sink bias for the sensor, 10 uA each

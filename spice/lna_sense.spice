@@ -2,20 +2,20 @@
 .subckt lna_sense VDD VSS RFIN VCAS VBP VSTRP VSTRN SEN SENB SETTLE SETTLEB STEP STEPB VA VB RA RB
 
 * replica A, lna_gain at quarter width and current with a load of 4 RL
-XM1A DA GA VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XM4A VA VCAS DA VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.63 as=3.63 pd=26.45 ps=26.45
+XM1A DA GA VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XM4A VA VCAS DA VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.08 as=5.08 pd=37.03 ps=37.03
 XMPA PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2 ad=3.26 as=3.26 pd=12.41 ps=12.41
 XMEA DA SENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
-XRLA1 VDD NA VSS sky130_fd_pr__res_high_po_5p73 l=4.8
-XRLA2 NA VA VSS sky130_fd_pr__res_high_po_5p73 l=4.8
+XRLA1 VDD NA VSS sky130_fd_pr__res_high_po_5p73 l=3.2
+XRLA2 NA VA VSS sky130_fd_pr__res_high_po_5p73 l=3.2
 
 * replica B
-XM1B DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XM4B VB VCAS DB VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=3.63 as=3.63 pd=26.45 ps=26.45
+XM1B DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13.05 as=13.05 pd=95.22 ps=95.22
+XM4B VB VCAS DB VSS sky130_fd_pr__nfet_01v8 w=35 l=0.15 nf=7 ad=5.08 as=5.08 pd=37.03 ps=37.03
 XMPB PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 nf=2 ad=3.26 as=3.26 pd=12.41 ps=12.41
 XMEB DB SENB PB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16
-XRLB1 VDD NB VSS sky130_fd_pr__res_high_po_5p73 l=4.8
-XRLB2 NB VB VSS sky130_fd_pr__res_high_po_5p73 l=4.8
+XRLB1 VDD NB VSS sky130_fd_pr__res_high_po_5p73 l=3.2
+XRLB2 NB VB VSS sky130_fd_pr__res_high_po_5p73 l=3.2
 
 * gate hold capacitors, 1 pF against frozen noise
 XCGA GA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22

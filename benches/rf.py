@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Calibrates at the corner, then runs .op, .ac, .sp and .noise at the held code."""
+"""Calibrates at the corner, then runs .op, .ac, .sp and .noise at the held code.
+
+With --calibrate-temp and --measure-temp the code is found at one temperature and held
+at the other, as when the chip warms or cools after calibration.
+"""
+import argparse
 import os
 import subprocess
 import sys
@@ -123,15 +128,27 @@ def figures_of(script, *args):
     sys.stdout.write(run.stdout)
 
 
+def at_temperature(deck, temperature):
+    if temperature is None:
+        return deck
+    return deck.replace("\n.control\n", f"\n.control\noption temp={temperature:g}\n", 1)
+
+
 def main():
-    calibration = simulate(WORK, "calibration", CALIBRATION, "rf")
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--calibrate-temp", type=float, help="calibration temperature, C")
+    parser.add_argument("--measure-temp", type=float, help="temperature of the held-code runs, C")
+    options = parser.parse_args()
+    drift = options.calibrate_temp is not None or options.measure_temp is not None
+
+    calibration = simulate(WORK, "calibration", at_temperature(CALIBRATION, options.calibrate_temp), "rf")
     code, m1_tran, replica_cal, _ = need(calibration, "code", "m1_tran", "replica_cal", "t_done")
     code = round(code)
 
     fill = dict(preamble=PREAMBLE, code=code, root=ROOT, m1=M1, replica=REPLICA, feed=STACK_FEED)
-    held = simulate(WORK, "held", SMALL_SIGNAL.format(**fill), "rf")
+    held = simulate(WORK, "held", at_temperature(SMALL_SIGNAL.format(**fill), options.measure_temp), "rf")
     m1_op, feed_vds, feed_vdsat, gain = need(held, "m1_op", "feed_vds", "feed_vdsat", "gain")
-    simulate(WORK, "sparams", SPARAMETERS.format(**fill), "rf")
+    simulate(WORK, "sparams", at_temperature(SPARAMETERS.format(**fill), options.measure_temp), "rf")
 
     print(f"code = {code}")
     print(f"m1_ma = {m1_op * 1e3:.4f}")
@@ -143,8 +160,8 @@ def main():
     figures_of("sparams.py", "sparams.txt", "--band", "2.40e9", "2.48e9",
                "--stability", "0.1e9", "20e9", "--stability-lf", "10e6", "100e6")
 
-    # the small-signal point must be the one the transient held
-    if abs(m1_op - m1_tran) > CURRENT_TOLERANCE * abs(m1_tran):
+    # the small-signal point must be the one the transient held, unless the temperature moved on purpose
+    if not drift and abs(m1_op - m1_tran) > CURRENT_TOLERANCE * abs(m1_tran):
         sys.exit(f"rf: M1 current {m1_op * 1e3:.4f} mA at the operating point differs from "
                  f"{m1_tran * 1e3:.4f} mA held in the transient by more than 2%")
 

@@ -24,6 +24,9 @@ cmix mix 0 70f
 vstep tick 0 pulse(0 1m {t_quiet} 5p 5p 0 10p)
 rtick tick 0 1meg
 
+* the default tolerance reads the tone gain about 0.4 dB low against .ac
+.options reltol=1e-4
+
 .control
 save v(rfin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) v(step_pin)
 tran 200p 2.16u 0 2n

@@ -73,4 +73,9 @@ XMOGB GB SENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMORA RA SENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMORB RB SENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOC C SENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads, the replica outputs run to the comparator
+CW1 VA VSS 15f
+CW2 VB VSS 15f
+CW3 C VSS 5f
 .ends lna_sense

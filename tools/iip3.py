@@ -4,8 +4,13 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+# This folder goes on the path, so that the file runs as a script and also imports as a module of tools.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import read_table  # noqa: E402
 
 STEP_TOLERANCE = 0.01
 FLOOR_MARGIN_DB = 20.0
@@ -18,11 +23,7 @@ def read_transient(path):
     `set wr_vecnames`, as `wrdata FILE v(out)` or `wrdata FILE v(out) v(in)`. The first
     vector is taken as the output and the second, if any, as the input pin.
     """
-    with open(path) as file:
-        lines = [line.split() for line in file if line.strip()]
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    header = lines[0]
+    header, data = read_table(path)
     if header[0] != "time":
         raise ValueError(f"{path} has no wrdata header starting with 'time' (set wr_vecnames)")
     if len(header) not in (2, 3):
@@ -30,18 +31,8 @@ def read_transient(path):
                          "not time, the output and optionally the input pin")
     if len(set(header)) != len(header):
         raise ValueError(f"{path} repeats a column (set wr_singlescale, real vectors only)")
-    rows = lines[1:]
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise ValueError(f"{path} line {number} has {len(row)} columns, not {len(header)}")
-    if len(rows) < 2:
+    if len(data) < 2:
         raise ValueError(f"{path} holds fewer than two samples")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path} has a field that is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a NaN or an infinite value")
     pin = data[:, 2] if len(header) == 3 else None
     return data[:, 0], data[:, 1], pin
 

@@ -4,8 +4,13 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
+
+# This folder goes on the path, so that the file runs as a script and also imports as a module of tools.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import check_rising, read_table  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -19,28 +24,12 @@ def read_inoise(path):
     `set wr_vecnames` with `wrdata FILE inoise_spectrum`, so that the first line is
     `frequency inoise_spectrum`.
     """
-    with open(path) as file:
-        lines = [line.split() for line in file if line.strip()]
-    if not lines:
-        raise ValueError(f"{path} is empty")
-    if lines[0] != ["frequency", "inoise_spectrum"]:
+    header, data = read_table(path)
+    if header != ["frequency", "inoise_spectrum"]:
         raise ValueError(f"{path} does not start with the header 'frequency inoise_spectrum' "
                          "(set wr_singlescale, set wr_vecnames)")
-    rows = lines[1:]
-    if not rows:
-        raise ValueError(f"{path} has a header but no data")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != 2:
-            raise ValueError(f"{path} line {number} has {len(row)} columns, not 2")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path} has a field that is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a NaN or an infinite value")
     frequency, inoise = data[:, 0], data[:, 1]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path} has frequencies that are not positive and rising")
+    check_rising(path, frequency)
     if np.any(inoise < 0):
         raise ValueError(f"{path} has a negative noise density")
     return frequency, inoise

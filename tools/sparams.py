@@ -3,8 +3,13 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
+
+# This folder goes on the path, so that the file runs as a script and also imports as a module of tools.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import check_rising, read_table  # noqa: E402
 
 NAMES = ("S_1_1", "S_1_2", "S_2_1", "S_2_2")
 EDGE_TOLERANCE = 1e-6
@@ -18,13 +23,7 @@ def read_sparams(path):
     frequency once and a real and an imaginary column for each vector. The vectors are
     taken by those names, so their order does not matter.
     """
-    with open(path) as file:
-        lines = [line.split() for line in file if line.strip()]
-    if not lines:
-        raise ValueError(f"{path} is empty")
-
-    # header
-    header = lines[0]
+    header, data = read_table(path)
     if header[0] != "frequency":
         raise ValueError(f"{path} has no wrdata header starting with 'frequency' (set wr_vecnames)")
     if header.count("frequency") > 1:
@@ -34,23 +33,8 @@ def read_sparams(path):
         raise ValueError(f"{path} does not hold complex vectors in real and imaginary pairs")
     if sorted(pairs[0::2]) != sorted(NAMES):
         raise ValueError(f"{path} holds {' '.join(pairs[0::2])}, not {' '.join(NAMES)}")
-
-    # data
-    rows = lines[1:]
-    if not rows:
-        raise ValueError(f"{path} has a header but no data")
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise ValueError(f"{path} line {number} has {len(row)} columns, not {len(header)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise ValueError(f"{path} has a field that is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path} holds a NaN or an infinite value")
     frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path} has frequencies that are not positive and rising")
+    check_rising(path, frequency)
 
     s = np.empty((len(frequency), 2, 2), dtype=complex)
     for index, name in enumerate(pairs[0::2]):

@@ -38,7 +38,7 @@ The figures below come from `signoff run signoff/almada_lna.toml` at tt (27 C, 1
 | IIP3, two tones at 2.44 and 2.46 GHz | -3.5 dBm | -8 dBm or better (stretch) | iip3, schematic |
 | Held code | 10 | between 1 and 30 | startup, schematic |
 
-The start-up run takes about 19 s of CPU on one thread at tt. Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.24 and 15.05 dB, 1.04 dB above and 0.77 dB below its typical value against the 1.5 dB allowed. At the code held fixed from tt, the gain spreads from 11.76 to 16.24 dB over the same corners (the uncal bench). Both come from the same signoff run on the schematic.
+The start-up run takes about 19 s of CPU on one thread at tt. Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.24 and 15.05 dB, 1.03 dB above and 0.77 dB below its typical value against the 1.5 dB allowed. At the code held fixed from tt, the gain spreads from 11.76 to 16.24 dB over the same corners (the uncal bench). Both come from the same signoff run on the schematic.
 
 ## Sign-off
 

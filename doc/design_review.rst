@@ -26,7 +26,7 @@ The table keeps the faults found by reviewing the plan before design, and the ca
      - serious
      - Replica outputs and reference taps sit at common modes that no single pair takes, and a level shift puts a gm ratio into the target.
      - Switched-capacitor subtraction onto an auto-zeroed preamplifier in lna_comp.
-     - benches/comp.sp (decisions_wrong, common-mode shift cases). Run by hand at five corners
+     - comp bench, row comp_decisions at every corner (steps of both signs, common-mode shifts)
    * - 4
      - serious
      - No static replica step worked against mismatch, preamplifier range and replica cut-off.

@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import script_runs
+from script_runs import figures_of, run_script
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -38,20 +41,11 @@ def write_transient(path, columns, time=TIME):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
+    return run_script(SCRIPT, *args)
 
 
 def assert_fails(result):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr.startswith("iip3: ")
+    script_runs.assert_fails(result, "iip3")
 
 
 def cubic_case(path, a1, a3, amplitude=0.05, with_pin=False):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from script_runs import run_script
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -25,8 +27,7 @@ def write_inoise(path, points):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, timeout=60)
+    return run_script(SCRIPT, *args)
 
 
 def nf_of(result):

@@ -6,6 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import script_runs
+from script_runs import figures_of, run_script
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -40,20 +43,11 @@ def write_sparams(path, frequency, s, order=("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 
 
 def run(*args, cwd=None):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
-                          capture_output=True, text=True, cwd=cwd, timeout=60)
-
-
-def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()]
-    return {name: float(value) for name, value in pairs}
+    return run_script(SCRIPT, *args, cwd=cwd)
 
 
 def assert_fails(result):
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr.startswith("sparams: ")
+    script_runs.assert_fails(result, "sparams")
 
 
 def simulate(deck, folder):

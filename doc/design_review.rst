@@ -81,7 +81,7 @@ The table keeps the faults found by reviewing the plan before design, and the ca
      - minor
      - A fine step over the whole start-up made CI too long.
      - The fine step is forced only in the quiet and tone windows.
-     - startup takes about 15 s of CPU at tt. The whole signoff run about 80 s on 8 cores
+     - startup takes about 19 s of CPU at tt, and the whole of .ci/run took 221 s on 8 cores
    * - 15
      - minor
      - The first trials of the search drew too much power with half-scale replicas.

@@ -1,26 +1,19 @@
 #!/usr/bin/env python3
 """Calibrates at the corner, then drives two tones at 2.44 and 2.46 GHz and reads IIP3."""
 import os
-import subprocess
 import sys
 
-from ngspice_run import simulate
+from ngspice_run import need, preamble, run_tool, simulate
 
 ROOT = os.getcwd()
 WORK = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
 
 # available power of each tone from the 50 ohm source
 TONE_DBM = -25.0
 TONE_VOLTS = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5
 
 DECK = f"""almada_lna two-tone bench
-.include {HEADER}
-.include {NETLIST}
-.include {ROOT}/spice/lna_core.spice
-.include {ROOT}/spice/lna_analog.spice
-.include {ROOT}/benches/calibration.spice
+{preamble(ROOT)}.include {ROOT}/benches/calibration.spice
 .model cal_model d_cosim simulation="{ROOT}/build/lna_cal_cosim.so"
 
 * two tones from 50 ohm through the board DC block, after CAL_DONE
@@ -59,19 +52,12 @@ def main():
     results = simulate(WORK, "twotone", DECK, "iip3")
 
     # calibration must be over before the tones start
-    if "done_level" not in results:
-        sys.exit("iip3: CAL_DONE was not measured")
-    done_level = results["done_level"]
+    done_level, = need(results, "iip3", "done_level")
     if done_level < 0.9:
         sys.exit("iip3: CAL_DONE was still low when the tones were measured")
 
-    tool = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "iip3.py"), "twotone.txt",
-                           "--pin-dbm", str(TONE_DBM), "--start", "2.05e-6", "--stop", "2.1e-6"],
-                          cwd=WORK, capture_output=True, text=True)
-    sys.stderr.write(tool.stderr)
-    sys.stdout.write(tool.stdout)
-    if tool.returncode != 0:
-        sys.exit("iip3: tools/iip3.py failed")
+    run_tool(ROOT, WORK, "iip3", "iip3.py", "twotone.txt",
+             "--pin-dbm", str(TONE_DBM), "--start", "2.05e-6", "--stop", "2.1e-6")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Runs one ngspice deck of a command bench in its run folder."""
+"""Shared steps of the command benches: the deck preamble, ngspice runs, results and tools."""
 import os
 import re
 import subprocess
@@ -30,3 +30,31 @@ def simulate(work, name, text, bench):
         except ValueError:
             sys.exit(f"{bench}: {name} gave no number for {key}: {value!r}")
     return results
+
+
+def preamble(root):
+    """The kit header, the listed cells and the wrappers above them, as signoff gives them."""
+    return f"""
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {os.environ["SIGNOFF_NETLIST"]}
+.include {root}/spice/lna_core.spice
+.include {root}/spice/lna_analog.spice
+"""
+
+
+def need(results, bench, *keys):
+    """Returns the named results in order, failing when any was not measured."""
+    missing = [key for key in keys if key not in results]
+    if missing:
+        sys.exit(f"{bench}: not measured: " + ", ".join(missing))
+    return [results[key] for key in keys]
+
+
+def run_tool(root, work, bench, script, *args):
+    """Runs a script of tools/ in the run folder and passes on the figures it prints."""
+    run = subprocess.run([sys.executable, os.path.join(root, "tools", script), *args],
+                         cwd=work, capture_output=True, text=True)
+    sys.stderr.write(run.stderr)
+    if run.returncode != 0:
+        sys.exit(f"{bench}: {script} failed")
+    sys.stdout.write(run.stdout)

@@ -6,27 +6,19 @@ at the other, as when the chip warms or cools after calibration.
 """
 import argparse
 import os
-import subprocess
 import sys
 
-from ngspice_run import simulate
+from ngspice_run import need, preamble, run_tool, simulate
 
 ROOT = os.getcwd()
 WORK = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
 
 M1 = "@m.xdut.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8"
 REPLICA = "@m.xdut.xsense.xm1a.msky130_fd_pr__nfet_01v8"
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
 CURRENT_TOLERANCE = 0.02
 
-PREAMBLE = f"""
-.include {HEADER}
-.include {NETLIST}
-.include {ROOT}/spice/lna_core.spice
-.include {ROOT}/spice/lna_analog.spice
-"""
+PREAMBLE = preamble(ROOT)
 
 CALIBRATION = f"""almada_lna rf bench, calibration transient
 {PREAMBLE}
@@ -112,22 +104,6 @@ wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
 """
 
 
-def need(results, *keys):
-    missing = [key for key in keys if key not in results]
-    if missing:
-        sys.exit("rf: not measured: " + ", ".join(missing))
-    return [results[key] for key in keys]
-
-
-def figures_of(script, *args):
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "tools", script), *args],
-                         cwd=WORK, capture_output=True, text=True)
-    sys.stderr.write(run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"rf: {script} failed")
-    sys.stdout.write(run.stdout)
-
-
 def at_temperature(deck, temperature):
     if temperature is None:
         return deck
@@ -142,12 +118,12 @@ def main():
     drift = options.calibrate_temp is not None or options.measure_temp is not None
 
     calibration = simulate(WORK, "calibration", at_temperature(CALIBRATION, options.calibrate_temp), "rf")
-    code, m1_tran, replica_cal, _ = need(calibration, "code", "m1_tran", "replica_cal", "t_done")
+    code, m1_tran, replica_cal, _ = need(calibration, "rf", "code", "m1_tran", "replica_cal", "t_done")
     code = round(code)
 
     fill = dict(preamble=PREAMBLE, code=code, root=ROOT, m1=M1, replica=REPLICA, feed=STACK_FEED)
     held = simulate(WORK, "held", at_temperature(SMALL_SIGNAL.format(**fill), options.measure_temp), "rf")
-    m1_op, feed_vds, feed_vdsat, gain = need(held, "m1_op", "feed_vds", "feed_vdsat", "gain")
+    m1_op, feed_vds, feed_vdsat, gain = need(held, "rf", "m1_op", "feed_vds", "feed_vdsat", "gain")
     simulate(WORK, "sparams", at_temperature(SPARAMETERS.format(**fill), options.measure_temp), "rf")
 
     print(f"code = {code}")
@@ -156,9 +132,9 @@ def main():
     print(f"replica_ma = {replica_cal * 1e3:.4f}")
     print(f"stack_headroom_mv = {(abs(feed_vds) - abs(feed_vdsat)) * 1e3:.1f}")
     print(f"gain_db = {gain:.3f}")
-    figures_of("noise_figure.py", "noise.txt", "--freq", "2.44e9")
-    figures_of("sparams.py", "sparams.txt", "--band", "2.40e9", "2.48e9",
-               "--stability", "0.1e9", "20e9", "--stability-lf", "10e6", "100e6")
+    run_tool(ROOT, WORK, "rf", "noise_figure.py", "noise.txt", "--freq", "2.44e9")
+    run_tool(ROOT, WORK, "rf", "sparams.py", "sparams.txt", "--band", "2.40e9", "2.48e9",
+             "--stability", "0.1e9", "20e9", "--stability-lf", "10e6", "100e6")
 
     # the small-signal point must be the one the transient held, unless the temperature moved on purpose
     if not drift and abs(m1_op - m1_tran) > CURRENT_TOLERANCE * abs(m1_tran):

@@ -1,4 +1,4 @@
-"""Shared steps of the command benches: the deck preamble, ngspice runs, results and tools."""
+"""Shared steps of the command benches: the deck preamble, ngspice runs, the calibration and tools."""
 import os
 import re
 import subprocess
@@ -6,6 +6,20 @@ import sys
 
 # the kit's models expect HSPICE compatibility in every included file, as signoff's own decks run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+M1 = "@m.xdut.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8"
+REPLICA = "@m.xdut.xsense.xm1a.msky130_fd_pr__nfet_01v8"
+
+
+def signoff_folders(bench):
+    """Returns the project root and the run folder, or stops when signoff did not start the bench."""
+    missing = [name for name in SIGNOFF_VARIABLES if name not in os.environ]
+    if missing:
+        sys.exit(f"{bench}: this bench runs under signoff, which sets {', '.join(missing)}. "
+                 f"Run it as: signoff sim signoff/almada_lna.toml {bench} --corner tt")
+    return os.getcwd(), os.environ["SIGNOFF_DIR"]
 
 
 def simulate(work, name, text, bench):
@@ -33,13 +47,21 @@ def simulate(work, name, text, bench):
 
 
 def preamble(root):
-    """The kit header, the listed cells and the wrappers above them, as signoff gives them."""
+    """The kit header, the listed cells, the wrappers above them and the board, as signoff gives them."""
     return f"""
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 .include {root}/spice/lna_core.spice
 .include {root}/spice/lna_analog.spice
+.include {root}/benches/board.spice
 """
+
+
+def at_temperature(deck, temperature):
+    """Sets the deck's temperature in its control section, or leaves it at the corner's."""
+    if temperature is None:
+        return deck
+    return deck.replace("\n.control\n", f"\n.control\noption temp={temperature:g}\n", 1)
 
 
 def need(results, bench, *keys):
@@ -48,6 +70,56 @@ def need(results, bench, *keys):
     if missing:
         sys.exit(f"{bench}: not measured: " + ", ".join(missing))
     return [results[key] for key in keys]
+
+
+CALIBRATION = """almada_lna calibration transient
+{preamble}
+.include {root}/benches/calibration.spice
+.model cal_model d_cosim simulation="{root}/build/lna_cal_cosim.so"
+
+* board source without a tone, and the mixer input
+vrf rf_src 0 0
+xinput rf_src rf_pin board_input
+xgate rf_pin rfin gate_resistance
+xload rfout mix mixer_load
+
+.control
+save v(vdd) v(cal_done_pin) v(sense_en_pin) v(step_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) {m1}[id] {replica}[id]
+tran 200p 2.0u 0 2n
+meas tran t_done when v(cal_done_pin)=0.9 rise=1
+meas tran supply find v(vdd) at=1.99u
+let code_now = (16*v(code4_pin) + 8*v(code3_pin) + 4*v(code2_pin) + 2*v(code1_pin) + v(code0_pin))/supply
+meas tran code find code_now at=1.99u
+meas tran trial_1 find code_now when v(step_pin)=0.9 rise=1
+meas tran trial_2 find code_now when v(step_pin)=0.9 rise=2
+meas tran trial_3 find code_now when v(step_pin)=0.9 rise=3
+meas tran trial_4 find code_now when v(step_pin)=0.9 rise=4
+meas tran trial_5 find code_now when v(step_pin)=0.9 rise=5
+meas tran m1_held find {m1}[id] at=1.99u
+meas tran replica_cal find {replica}[id] when v(sense_en_pin)=0.9 fall=1 td=-10n
+echo "result code $&code"
+echo "result trial_1 $&trial_1"
+echo "result trial_2 $&trial_2"
+echo "result trial_3 $&trial_3"
+echo "result trial_4 $&trial_4"
+echo "result trial_5 $&trial_5"
+echo "result m1_tran $&m1_held"
+echo "result replica_cal $&replica_cal"
+echo "result t_done $&t_done"
+.endc
+.end
+"""
+
+
+def calibrate(root, work, bench, temperature=None):
+    """Runs the start-up calibration and returns the held code, the highest trial code,
+    M1's held current and a replica's current at the end of the search."""
+    deck = CALIBRATION.format(preamble=preamble(root), root=root, m1=M1, replica=REPLICA)
+    results = simulate(work, "calibration", at_temperature(deck, temperature), bench)
+    code, m1_tran, replica_cal, _ = need(results, bench, "code", "m1_tran", "replica_cal", "t_done")
+    trials = need(results, bench, *[f"trial_{bit}" for bit in range(1, 6)])
+    return dict(code=round(code), highest_trial=round(max(trials)), m1_tran=m1_tran,
+                replica_cal=replica_cal)
 
 
 def run_tool(root, work, bench, script, *args):

@@ -48,8 +48,10 @@ def assert_fails(result):
     script_runs.assert_fails(result, "iip3")
 
 
-def cubic_case(path, a1, a3, amplitude=0.05, with_pin=False):
-    pin = tone(amplitude, F1) + tone(amplitude, F2)
+def cubic_case(path, a1, a3, amplitude=0.05, with_pin=False, amplitude2=None):
+    if amplitude2 is None:
+        amplitude2 = amplitude
+    pin = tone(amplitude, F1) + tone(amplitude2, F2)
     columns = {"v(out)": a1 * pin + a3 * pin ** 3}
     if with_pin:
         columns["v(in)"] = pin
@@ -76,6 +78,17 @@ def test_cubic_amplifier_numbers(tmp_path):
     assert pin_dbm == pytest.approx(-16.02, abs=0.005)
     result = figures_of(run(tmp_path / "t.txt", "--pin-dbm", pin_dbm, *WINDOW))
     assert result["iip3_dbm"] == pytest.approx(21.25, abs=0.1)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.05, 0.1), (0.1, 0.05)])
+def test_cubic_amplifier_unequal_tones(tmp_path, amplitudes):
+    # 2f1-f2 is 3/4 a3 A1^2 A2 and 2f2-f1 is 3/4 a3 A1 A2^2, so both lie 3/4 a3 A1 A2 / a1 below
+    # their adjacent tones, and the intercept is that of equal tones
+    cubic_case(tmp_path / "t.txt", 10.0, -1.0, amplitude=amplitudes[0], amplitude2=amplitudes[1])
+    powers = [available_dbm(amplitude) for amplitude in amplitudes]
+    result = figures_of(run(tmp_path / "t.txt", "--pin-dbm", *powers, *WINDOW))
+    assert result["iip3_dbm"] == pytest.approx(21.25, abs=0.1)
+    assert result["im3_dbc"] == pytest.approx(20 * math.log10(0.75 * 0.05 * 0.1 / 10), abs=0.1)
 
 
 def test_gain_from_the_input_pin(tmp_path):
@@ -124,6 +137,15 @@ def test_function_matches_cli(tmp_path):
 
 
 # ngspice transient
+@pytest.fixture(scope="module")
+def ngspice_unequal(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("iip3_unequal")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", str(CASES / "iip3_cubic_unequal.sp")], cwd=folder,
+                   check=True, capture_output=True, timeout=120)
+    return folder
+
+
 def test_ngspice_cubic_amplifier(tmp_path):
     # 0.1 V EMF per tone into a matched 50 ohm pin, the same amplifier as above
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
@@ -132,6 +154,18 @@ def test_ngspice_cubic_amplifier(tmp_path):
     result = figures_of(run(tmp_path / "tran.txt", "--pin-dbm", available_dbm(0.05), *WINDOW))
     assert result["iip3_dbm"] == pytest.approx(21.25, abs=0.1)
     assert result["gain_db"] == pytest.approx(20, abs=0.01)
+
+
+@pytest.mark.parametrize("name, amplitudes", [("f1_high", (0.1, 0.05)), ("f2_high", (0.05, 0.1))])
+def test_ngspice_cubic_amplifier_unequal_tones(ngspice_unequal, name, amplitudes):
+    powers = [available_dbm(amplitude) for amplitude in amplitudes]
+    result = figures_of(run(ngspice_unequal / f"tran_{name}.txt", "--pin-dbm", *powers, *WINDOW))
+    assert result["iip3_dbm"] == pytest.approx(21.25, abs=0.1)
+
+    # the f2 tone compresses f1 by 3/2 a3 A2^2
+    first, second = amplitudes
+    assert result["gain_db"] == pytest.approx(
+        20 * math.log10(10 - 0.75 * first ** 2 - 1.5 * second ** 2), abs=0.002)
 
 
 # inputs that must fail
@@ -182,6 +216,13 @@ def test_other_scale_fails(tmp_path):
     text = (tmp_path / "t.txt").read_text()
     (tmp_path / "t.txt").write_text(text.replace("time", "frequency", 1))
     assert_fails(run(tmp_path / "t.txt", "--pin-dbm", -16, *WINDOW))
+
+
+def test_three_powers_fail(tmp_path):
+    pin_dbm = cubic_case(tmp_path / "t.txt", 10.0, -1.0)
+    result = run(tmp_path / "t.txt", "--pin-dbm", pin_dbm, pin_dbm, pin_dbm, *WINDOW)
+    assert result.returncode == 2
+    assert result.stdout == ""
 
 
 def test_missing_power_fails(tmp_path):

@@ -86,6 +86,14 @@ def test_data_point_is_taken_as_is(tmp_path):
     assert nf_of(run(tmp_path / "n.txt")) == pytest.approx(10 * math.log10(2), abs=1e-5)
 
 
+def test_density_away_from_the_middle_of_the_sweep(tmp_path):
+    # 2.44 GHz is the log midpoint of 2 and 2.9768 GHz, where the density is 1 and 3 DENSITY_50
+    densities = [0.5, 1, 3, 6, 9, 12]
+    frequency = [1e9, 2e9, 2.9768e9, 5e9, 8e9, 1e10]
+    write_inoise(tmp_path / "n.txt", [(f, d * DENSITY_50) for f, d in zip(frequency, densities)])
+    assert nf_of(run(tmp_path / "n.txt")) == pytest.approx(10 * math.log10(3), abs=1e-5)
+
+
 def test_function_matches_cli(tmp_path):
     write_inoise(tmp_path / "n.txt", [(1e9, DENSITY_50), (1e10, 3 * DENSITY_50)])
     frequency, inoise = noise_figure.read_inoise(tmp_path / "n.txt")
@@ -96,7 +104,8 @@ def test_function_matches_cli(tmp_path):
 # inputs that must fail
 @pytest.mark.parametrize("name", [
     "noise_missing.txt", "noise_empty.txt", "noise_garbled.txt", "noise_nan.txt",
-    "noise_no_header.txt", "noise_output_referred.txt"])
+    "noise_no_header.txt", "noise_output_referred.txt", "noise_falling.txt",
+    "noise_repeated.txt"])
 def test_bad_file_fails(name):
     assert_fails(run(CASES / name))
 

@@ -102,6 +102,14 @@ def test_worst_s11_at_either_end(reverse):
     assert sparams.worst_s11_db(frequency, s, 1e9, 3e9) == pytest.approx(20 * math.log10(0.5))
 
 
+@pytest.mark.parametrize("s11", [(0.1, 0.5, 0.2, 0.3, 0.1), (0.1, 0.3, 0.2, 0.5, 0.1)])
+def test_worst_s11_inside_the_band(tmp_path, s11):
+    frequency = np.array([2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9])
+    write_sparams(tmp_path / "s.txt", frequency, np.array([matrix(x, 3, 0.1, 0.2) for x in s11]))
+    assert figures_of(run(tmp_path / "s.txt", "--band", 2.40e9, 2.48e9)) == pytest.approx(
+        {"s11_db": 20 * math.log10(0.5)}, abs=1e-4)
+
+
 def test_band_edge_is_interpolated_in_log_frequency():
     # S11 at 1.5 GHz is 0.5 - 0.4 log2(1.5); linear frequency would give 0.3
     frequency = np.array([1e9, 2e9, 3e9])
@@ -117,6 +125,17 @@ def test_least_k_and_largest_delta_at_either_end(reverse):
     order = [CONDITIONALLY_STABLE, MATCHED_NEARLY_UNILATERAL, QUADRATURE_REFLECTIONS]
     s = np.array(order[::-1] if reverse else order)
     frequency = np.array([1e8, 1e9, 2e10])
+    result = dict(sparams.figures(frequency, s, stability=(1e8, 2e10)))
+    assert result["k_min"] == pytest.approx(0.274, rel=1e-12)
+    assert result["delta_max"] == pytest.approx(0.45, rel=1e-12)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_k_and_largest_delta_inside_the_band(reverse):
+    inside = [CONDITIONALLY_STABLE, QUADRATURE_REFLECTIONS]
+    s = np.array([MATCHED_NEARLY_UNILATERAL, *(inside[::-1] if reverse else inside),
+                  MATCHED_NEARLY_UNILATERAL])
+    frequency = np.array([1e8, 1e9, 3e9, 2e10])
     result = dict(sparams.figures(frequency, s, stability=(1e8, 2e10)))
     assert result["k_min"] == pytest.approx(0.274, rel=1e-12)
     assert result["delta_max"] == pytest.approx(0.45, rel=1e-12)
@@ -195,7 +214,8 @@ def test_ngspice_l_pad(tmp_path):
 @pytest.mark.parametrize("name", [
     "sparams_missing.txt", "sparams_empty.txt", "sparams_header_only.txt",
     "sparams_garbled.txt", "sparams_cut_short.txt", "sparams_nan.txt",
-    "sparams_no_header.txt", "sparams_no_singlescale.txt"])
+    "sparams_no_header.txt", "sparams_no_singlescale.txt", "sparams_falling.txt",
+    "sparams_repeated.txt"])
 def test_bad_file_fails(name):
     assert_fails(run(CASES / name, "--band", 2.40e9, 2.48e9))
 

@@ -98,12 +98,17 @@ def tones_above_floor(samples, step, tones, what):
 def iip3(time, output, f1, f2, pin_dbm, start, stop, pin=None):
     """Return IIP3 in dBm, IM3 in dBc and the gain in dB (None without the input pin).
 
-    pin_dbm is the available power per tone of a 50 ohm source: P = Vs^2 / (8 * 50)
-    for a tone of EMF amplitude Vs. At the pin of a matched amplifier that tone has the
-    amplitude Vs / 2. Each IM3 product is set against the adjacent fundamental, 2f1-f2
-    against f1 and 2f2-f1 against f2, and the worse (lower) IIP3 of the two sides is
-    returned with its IM3.
+    pin_dbm is the available power of a 50 ohm source, one value for equal tones or a
+    pair for the f1 and the f2 tone: P = Vs^2 / (8 * 50) for a tone of EMF amplitude
+    Vs. At the pin of a matched amplifier that tone has the amplitude Vs / 2.
+
+    Each IM3 product is set against the adjacent fundamental, 2f1-f2 against f1 and
+    2f2-f1 against f2, and so referred to the input. For y = a1 x + a3 x^3 the 2f1-f2
+    product has the amplitude 3/4 a3 A1^2 A2 and 2f2-f1 has 3/4 a3 A1 A2^2, so the
+    side's IIP3 is (2 P1 + P2 - P_IM3) / 2 or (P1 + 2 P2 - P_IM3) / 2 with the IM3
+    power P_IM3 at the input. The lower IIP3 of the two sides is returned with its IM3.
     """
+    p1_dbm, p2_dbm = np.broadcast_to(np.asarray(pin_dbm, dtype=float), 2)
     if not 0 < f1 < f2:
         raise ValueError(f"tones {f1:g} and {f2:g} Hz must be positive and rising")
     step = uniform_step(time)
@@ -113,9 +118,15 @@ def iip3(time, output, f1, f2, pin_dbm, start, stop, pin=None):
     span = window(time, step, start, stop, [f1, f2])
 
     low_im3, fund1, fund2, high_im3 = tones_above_floor(output[span], step, tones, "output")
-    sides = [20 * math.log10(low_im3 / fund1), 20 * math.log10(high_im3 / fund2)]
-    im3_dbc = max(sides)
-    iip3_dbm = pin_dbm - im3_dbc / 2
+    low_dbc = 20 * math.log10(low_im3 / fund1)
+    high_dbc = 20 * math.log10(high_im3 / fund2)
+
+    # each product referred to the input through the gain of its adjacent tone
+    low_in_dbm = p1_dbm + low_dbc
+    high_in_dbm = p2_dbm + high_dbc
+    sides = [((2 * p1_dbm + p2_dbm - low_in_dbm) / 2, low_dbc),
+             ((p1_dbm + 2 * p2_dbm - high_in_dbm) / 2, high_dbc)]
+    iip3_dbm, im3_dbc = min(sides)
 
     gain_db = None
     if pin is not None:
@@ -129,11 +140,14 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file of time, the output and optionally the input pin")
     parser.add_argument("--f1", type=float, default=2.44e9, help="lower tone, Hz (2.44e9)")
     parser.add_argument("--f2", type=float, default=2.46e9, help="upper tone, Hz (2.46e9)")
-    parser.add_argument("--pin-dbm", type=float, required=True,
-                        help="available power per tone of the 50 ohm source, dBm")
+    parser.add_argument("--pin-dbm", type=float, nargs="+", required=True, metavar="DBM",
+                        help="available power of the 50 ohm source, one value per tone "
+                             "or one for both, dBm")
     parser.add_argument("--start", type=float, required=True, help="window start, s")
     parser.add_argument("--stop", type=float, required=True, help="window stop, s")
     args = parser.parse_args(argv)
+    if len(args.pin_dbm) > 2:
+        parser.error("--pin-dbm takes one power for both tones or one for each")
 
     try:
         time, output, pin = read_transient(args.file)

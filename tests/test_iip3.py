@@ -108,6 +108,20 @@ def test_worse_side_is_taken(tmp_path, lower, upper):
     assert result["iip3_dbm"] == pytest.approx(-30 - im3_dbc / 2, abs=0.01)
 
 
+@pytest.mark.parametrize("lower, upper, im3_dbc", [
+    (1e-3, 1e-4, 20 * math.log10(1e-3 / 0.5)),
+    (1e-4, 1e-3, 20 * math.log10(1e-3 / 1.0)),
+])
+def test_worse_side_with_unequal_tones(tmp_path, lower, upper, im3_dbc):
+    # f2 is 6 dB above f1 at the input and at the output
+    output = (tone(0.5, F1) + tone(1.0, F2)
+              + tone(lower, 2 * F1 - F2) + tone(upper, 2 * F2 - F1))
+    write_transient(tmp_path / "t.txt", {"v(out)": output})
+    result = figures_of(run(tmp_path / "t.txt", "--pin-dbm", -30, -24, *WINDOW))
+    assert result["im3_dbc"] == pytest.approx(im3_dbc, abs=0.01)
+    assert result["iip3_dbm"] == pytest.approx((-30 - 24 - im3_dbc) / 2, abs=0.01)
+
+
 def test_im3_against_the_adjacent_fundamental(tmp_path):
     # lower side -60 dBc against f1, upper side -50.46 dBc against f2
     output = (tone(1.0, F1) + tone(0.5, F2)

@@ -13,7 +13,7 @@ HUNK = re.compile(r"^@@ -(\d+)(?:,(\d+))? \+(\d+)(?:,(\d+))? @@")
 
 # Each patch is run against the tests that must catch it and one older test that it
 # passes, which shows that the patched script still runs.
-CASES = {
+CATCHERS = {
     "sparams_s11_band_edges": (
         ["test_sparams.py::test_worst_s11_inside_the_band"],
         ["test_sparams.py::test_worst_s11_at_either_end"]),
@@ -49,6 +49,9 @@ CASES = {
         ["test_noise_figure.py::test_known_densities"]),
     "iip3_first_power_only": (
         ["test_iip3.py::test_cubic_amplifier_unequal_tones"],
+        ["test_iip3.py::test_cubic_amplifier_numbers"]),
+    "iip3_better_side": (
+        ["test_iip3.py::test_worse_side_with_unequal_tones"],
         ["test_iip3.py::test_cubic_amplifier_numbers"]),
     "iip3_products_swapped": (
         ["test_iip3.py::test_cubic_amplifier_unequal_tones"],
@@ -134,7 +137,7 @@ def of(found, name):
 
 def test_every_patch_is_listed():
     patches = sorted(path.stem for path in MUTANTS.glob("*.patch"))
-    assert patches == sorted(CASES)
+    assert patches == sorted(CATCHERS)
     for name in patches:
         first = (MUTANTS / f"{name}.patch").read_text().splitlines()[0]
         assert first.startswith("Deliberate test bug: "), name
@@ -142,15 +145,15 @@ def test_every_patch_is_listed():
 
 def test_unpatched_copy_passes(tmp_path):
     copy_project(tmp_path)
-    names = sorted({name for caught, kept in CASES.values() for name in caught + kept})
+    names = sorted({name for caught, kept in CATCHERS.values() for name in caught + kept})
     found = outcomes(tmp_path, names)
     for name in names:
         assert set(of(found, name).values()) == {"PASSED"}, name
 
 
-@pytest.mark.parametrize("mutant", sorted(CASES))
+@pytest.mark.parametrize("mutant", sorted(CATCHERS))
 def test_mutant_is_caught(tmp_path, mutant):
-    caught, kept = CASES[mutant]
+    caught, kept = CATCHERS[mutant]
     copy_project(tmp_path)
     apply_patch(MUTANTS / f"{mutant}.patch", tmp_path)
     found = outcomes(tmp_path, caught + kept)

@@ -4,7 +4,7 @@
 * 1.3 times because its noise counts that much more inside the feedback loop. This is an
 * estimate for the schematic, since the kit's models carry no gate resistance.
 .subckt gate_resistance outside pin
-.param sheet=48.2 finger=5 length=0.15 fingers=72
+.param sheet=48.2 finger=5 length=0.15 fingers=128
 rgate outside pin {1.3*sheet*finger/(12*length*fingers)}
 .ends gate_resistance
 

@@ -12,10 +12,10 @@ vrf rf_src 0 sin(0 6.325m 2.44g {t_tone} 0 0)
 xinput rf_src rf_pin board_input
 xgate rf_pin rfin gate_resistance
 
-* kick into the input at the start of the quiet window, 20 fC, large enough that a ringing
+* kick into the input at the start of the quiet window, 25 fC, large enough that a ringing
 * that does not decay reads well above the quiet row and still small-signal at M1's gate
 .param t_quiet=2.0u
-ikick rf_pin 0 pulse(0 0.667m {t_quiet} 10p 10p 20p 1)
+ikick rf_pin 0 pulse(0 0.833m {t_quiet} 10p 10p 20p 1)
 
 xload rfout mix mixer_load
 

@@ -7,11 +7,11 @@ XCB OUT G sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * gate bias feed
 XRBB VBB G VSS sky130_fd_pr__res_high_po_0p35 l=18
 
-* follower in an isolated p-well, no body effect on the gain
-XMB VDD G RFOUT RFOUT sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* follower in an isolated p-well, no body effect on the gain, low VT for the gate-bias feed's headroom
+XMB VDD G RFOUT RFOUT sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=158.7 ps=158.7
 
-* sink, long channel so that its noise current into RFOUT stays low
-XMS RFOUT VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+* sink, long channel, overdrive set between its saturation margin and its noise current into RFOUT
+XMS RFOUT VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15 ad=10.88 as=10.88 pd=79.35 ps=79.35
 
 * estimated wire loads
 CW1 OUT VSS 10f

@@ -21,20 +21,20 @@ XMS4 NDAC C4 N4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMU4 N4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=41.28 ps=41.28 $ 16 units
 
 * DAC current into a wide PMOS diode, weak inversion for headroom in the stack feed
-XMPD NDAC NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96 $ weak inversion up to 115 uA
+XMPD NDAC NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ weak inversion up to 115 uA
 
-* stack feed at 1.25 IDAC, so that M1 runs 90 IDAC
-XMPS VG2B NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=58.7 ps=58.7 $ 1.25 times XMPD
+* stack feed at 1.25 IDAC, so that M1 runs 160 IDAC
+XMPS VG2B NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ 1.25 times XMPD, wide for a low saturation voltage
 
 * bias stack, M2 copy over M1 copy, one finger each
-XM2C VG2B VG2B MID MID sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of M2
+XM2C VG2B VG2B MID MID sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=1.45 pd=10.87 ps=10.87 $ two fingers of M2, lower density for headroom
 XM1C MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of M1
 
-* bleed reference, IDAC folded into a copy of the bleed device at 1/30
-XMPX NX NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96 $ equal to XMPD
+* bleed reference, IDAC folded into a copy of the bleed device at 1/48
+XMPX NX NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ equal to XMPD
 XMNX NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode at IDAC
 XMNL VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMNX
-XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ one thirtieth of the bleed source
+XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 48th of the bleed source
 
 * fixed 20 uA PMOS reference from IREF
 XMNR NR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64 $ equal to XMN0, 20 uA
@@ -46,12 +46,12 @@ XM3C VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 
 * buffer sink bias, 40 uA into a 1/50 copy of MS
 XMPK VSINK NR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96 $ 40 uA
-XMSC VSINK VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ one fiftieth of MS
+XMSC VSINK VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ one fiftieth of MS
 
 * buffer gate bias, copy of MB over a wide diode that sets the RFOUT level
 XMPG VBB NR VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=46.96 ps=46.96 $ 40 uA
-XMBC VBB VBB NG NG sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one fiftieth of MB
-XMGC NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=10.32 ps=10.32 $ wide, sets RFOUT near 0.7 V
+XMBC VBB VBB NG NG sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one fiftieth of MB
+XMGC NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=41.28 ps=41.28 $ wide and long, sets RFOUT near 0.6 V
 
 * string source and sink bias for the sensor, 10 uA each
 XMPQ VSTRN NR VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=12.58 ps=12.58 $ 10 uA

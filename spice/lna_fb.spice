@@ -9,13 +9,15 @@ XCC OUT G sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRB VG2B G VSS sky130_fd_pr__res_high_po_0p35 l=4.2
 
 * follower in an isolated p-well with its body on its source, low VT for stack headroom
-XM2 VDD G FS FS sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=10.88 as=10.88 pd=79.35 ps=79.35
+* At 0.25 um the low-VT device has a lower threshold and almost no drain-induced barrier lowering,
+* which at 0.15 um moved M1's gate with the supply.
+XM2 VDD G FS FS sky130_fd_pr__nfet_01v8_lvt w=125 l=0.25 nf=25 ad=18.13 as=18.13 pd=132.25 ps=132.25
 
 * tail, long channel for low noise into the follower source
 XM3 FS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
 * feedback resistor, DC-coupled so that it also biases the M1 gate
-XRFB FS IN VSS sky130_fd_pr__res_high_po_5p73 l=4.6
+XRFB FS IN VSS sky130_fd_pr__res_high_po_5p73 l=4.1
 
 * estimated wire loads, including the MIM bottom plate
 CW1 OUT VSS 10f

@@ -1,4 +1,5 @@
-"""Shared steps of the command benches: the deck preamble, ngspice runs, the calibration and tools."""
+"""Shared steps of the command benches: the deck preamble, the held code, ngspice runs, the
+calibration, the S-parameter run and tools."""
 import os
 import re
 import subprocess
@@ -8,6 +9,10 @@ import sys
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+
+# the IP's supply pins in the held-code deck, and where the package bench moves them
+IP_ON_BOARD = "\nxdut vdd 0 "
+IP_BEHIND_PACKAGE = "\nxdut ip_vdd ip_vss "
 
 M1 = "@m.xdut.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8"
 REPLICA = "@m.xdut.xsense.xm1a.msky130_fd_pr__nfet_01v8"
@@ -55,6 +60,21 @@ def preamble(root):
 .include {root}/spice/lna_analog.spice
 .include {root}/benches/board.spice
 """
+
+
+def held(root, code, bench, package=False):
+    """The held code, the board supply and the IP. With the package the IP's VDD and VSS are ip_vdd
+    and ip_vss behind it, and the board's supply and ground stay vdd and 0."""
+    lines = f".param code={code}\n"
+    if not package:
+        return lines + f".include {root}/benches/held.spice\n"
+    with open(os.path.join(root, "benches", "held.spice")) as handle:
+        text = handle.read()
+    if text.count(IP_ON_BOARD) != 1:
+        sys.exit(f"{bench}: benches/held.spice does not place the IP once as "
+                 f"'{IP_ON_BOARD.strip()}'")
+    text = text.replace(IP_ON_BOARD, IP_BEHIND_PACKAGE)
+    return lines + text + "\n* the integrator's package\nxpackage vdd 0 ip_vdd ip_vss package\n"
 
 
 def at_temperature(deck, temperature):
@@ -120,6 +140,42 @@ def calibrate(root, work, bench, temperature=None):
     trials = need(results, bench, *[f"trial_{bit}" for bit in range(1, 6)])
     return dict(code=round(code), highest_trial=round(max(trials)), m1_tran=m1_tran,
                 replica_cal=replica_cal)
+
+
+SPARAMETERS = """almada_lna {bench} bench, S-parameters at the held code
+{preamble}
+{held}
+* ports behind DC blocks, since ngspice's ports are DC-coupled 50 ohm sources
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+cport1 port1 rf_pin 10n
+xgate rf_pin rfin gate_resistance
+vport2 port2 {output_ground} dc 0 ac 0 portnum 2 z0 50
+cport2 port2 rfout 10n
+
+.control
+sp dec 40 10meg 25g
+set wr_singlescale
+set wr_vecnames
+wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
+"""
+
+# .noise over the band, written for tools/noise_figure.py
+NOISE = """noise {output} vrf lin 9 2.40g 2.48g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum"""
+
+
+def write_sparameters(root, work, bench, code, package=False, temperature=None):
+    """Runs .sp at the held code into sparams.txt. Behind the package the output port returns to
+    the IP's VSS, as the mixer on the integrator's die does."""
+    deck = SPARAMETERS.format(bench=bench, preamble=preamble(root),
+                              held=held(root, code, bench, package),
+                              output_ground="ip_vss" if package else "0")
+    simulate(work, "sparams", at_temperature(deck, temperature), bench)
 
 
 def run_tool(root, work, bench, script, *args):

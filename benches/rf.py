@@ -8,8 +8,8 @@ import argparse
 import os
 import sys
 
-from ngspice_run import (M1, at_temperature, calibrate, need, preamble, run_tool, signoff_folders,
-                         simulate)
+from ngspice_run import (M1, NOISE, at_temperature, calibrate, need, preamble, run_tool,
+                         signoff_folders, simulate, write_sparameters)
 
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
 BUFFER_SINK = "@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8"
@@ -41,11 +41,7 @@ echo "result bias_feed_vdsat $&{feed}[vdsat]"
 ac lin 1 2.44g 2.44g
 let gain = db(v(mix)/v(rf_pin))
 echo "result gain $&gain"
-noise v(mix) vrf lin 9 2.40g 2.48g
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise.txt inoise_spectrum
+{noise}
 .endc
 .end
 """
@@ -89,28 +85,6 @@ echo "result gain_stepped $&gain_stepped"
 .end
 """
 
-SPARAMETERS = """almada_lna rf bench, S-parameters at the held code
-{preamble}
-.param code={code}
-.include {root}/benches/held.spice
-
-* ports behind DC blocks, since ngspice's ports are DC-coupled 50 ohm sources
-vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
-cport1 port1 rf_pin 10n
-xgate rf_pin rfin gate_resistance
-vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
-cport2 port2 rfout 10n
-
-.control
-sp dec 40 10meg 25g
-set wr_singlescale
-set wr_vecnames
-wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
-.endc
-.end
-"""
-
-
 def supply_steps(vdd):
     """Supplies 40 mV either side of the corner's, those inside the supply range."""
     steps = [vdd + sign * SUPPLY_STEP for sign in (1, -1)]
@@ -134,12 +108,12 @@ def main():
     calibration = calibrate(root, work, "rf", options.calibrate_temp)
     code = calibration["code"]
     fill = dict(preamble=preamble(root), code=code, root=root, m1=M1, sink=BUFFER_SINK,
-                feed=BUFFER_FEED, stack=STACK_FEED)
+                feed=BUFFER_FEED, stack=STACK_FEED, noise=NOISE.format(output="v(mix)"))
 
     held = simulate(work, "held", at_temperature(SMALL_SIGNAL.format(**fill), measure), "rf")
     m1_op, gain = need(held, "rf", "m1_op", "gain")
     need(held, "rf", "ms_vds", "ms_vdsat", "bias_feed_vds", "bias_feed_vdsat")
-    simulate(work, "sparams", at_temperature(SPARAMETERS.format(**fill), measure), "rf")
+    write_sparameters(root, work, "rf", code, temperature=measure)
 
     print(f"code = {code}")
     print(f"m1_ma = {m1_op * 1e3:.4f}")

@@ -29,4 +29,5 @@ xcore VDD VSS RFIN RFOUT VG2B VBP VTAIL VSINK VBB lna_core
 xdac VDD VSS IREF EN ENB C0 C1 C2 C3 C4 VG2B VBP VTAIL VSINK VBB VSTRP VSTRN IBC RFIN RFOUT lna_dac
 xsense VDD VSS RFIN VG2B VBP VSTRP VSTRN SEN SENB SETTLE SETTLEB STP STPB VA VB RA RB lna_sense
 xcomp VDD VSS VA VB RA RB AZI AZB LATCH SEN SENB IBC DEC lna_comp
+xdecap VDD VSS lna_decap
 .ends lna_analog

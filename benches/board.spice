@@ -21,7 +21,8 @@ rinput mix 0 1k noisy={noisy}
 cinput mix 0 70f
 .ends mixer_load
 
-* mixer input on the integrator's die, returned to the IP's VSS rather than the board's ground
+* mixer input returned to the IP's VSS rather than the board's ground, because the mixer sits on the
+* integrator's die and its return does not pass the VSS bonds
 .subckt mixer_load_on_die rfout mix vss noisy=1
 cblock rfout mix 5p
 rinput mix vss 1k noisy={noisy}

@@ -1,9 +1,12 @@
 RTL = rtl/lna_cal.sv rtl/lna_cal_cosim.sv
 COSIM_LIB = build/lna_cal_cosim.so
 CONFIG = signoff/almada_lna.toml
+CORNERS = tt ss_hot ss_hot_rlow ff_cold ss_cold
+BENCHES = startup rf uncal iip3 comp package warmed cooled
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
-.PHONY: all cosim typ cal tools-test test clean
+.PHONY: all cosim typ cal corners tools-test test clean check-kit check-corner
 
 all: cosim
 
@@ -17,19 +20,35 @@ $(COSIM_LIB): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module lna_cal_cosim $(addprefix ../../,$(RTL)) < /dev/null
 	mv build/cosim/.so $@
 
+# checked before anything runs, because signoff empties a run folder before it refuses a corner
+check-kit:
+	@if [ -z "$$PDK_ROOT" ]; then \
+	  echo "PDK_ROOT is not set. Set it to the folder that holds sky130A, for example: export PDK_ROOT=/opt/pdk"; exit 1; fi
+	@if [ ! -d "$$PDK_ROOT/sky130A" ]; then \
+	  echo "PDK_ROOT is $$PDK_ROOT, which holds no sky130A. Set PDK_ROOT to the folder that holds the sky130A kit."; exit 1; fi
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
+	  echo "CORNER=$(CORNER) is not a corner of $(CONFIG). Set CORNER to one of: $(CORNERS)"; exit 1;; esac
+
 # whole circuit at 27 C and 1.8 V
-typ: $(COSIM_LIB)
+typ: check-kit $(COSIM_LIB)
 	signoff sim $(CONFIG) rf --corner tt
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
 # code sequence, final code and settled gain at one corner
-cal: $(COSIM_LIB)
+cal: check-kit check-corner $(COSIM_LIB)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
+
+# every bench at every corner with the mismatch seeds, then one table by corner
+corners: check-kit $(COSIM_LIB)
+	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/corners
+	python3 tools/corner_table.py build/corners/spec/values.csv --run "make corners, signoff sim of $(BENCHES)"
 
 tools-test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
-test: tools-test
+test: check-kit tools-test
 	signoff run $(CONFIG)
 
 clean:

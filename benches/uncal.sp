@@ -2,7 +2,7 @@ almada_lna gain at the code that the typical corner settles to
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/benches/board.spice
-.param code=10
+.param code=15
 .include $ROOT/benches/held.spice
 
 vrf rf_src 0 dc 0 ac 1

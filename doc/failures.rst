@@ -52,3 +52,38 @@ Comparator headroom and switch speed
 ------------------------------------
 
 Auto-zero sets the preamplifier's input common mode at its output level, about 0.9 V, where a plain nfet_01v8 pair ran out of headroom at ss and -40 C. The pair is now nfet_01v8_lvt. Minimum-size auto-zero switches did not settle within the 50 ns phase at ss and -40 C and gave two wrong decisions on the comparator bench, and 2 um switches settle to under 1 uV.
+
+Noise figure with the gate resistance
+-------------------------------------
+
+With M1's distributed gate resistance entered in the benches, the first core read 4.94 dB at ss_hot on the schematic, against 4.3 dB budgeted for the schematic. M1 gave about half of F - 1, the buffer follower and its sink about a fifth, and the load and feedback resistors most of the rest. A first attempt with 96 fingers and two shorter load strips lowered the load by only 18%, because the strip heads do not shrink with the length, so the search settled two codes lower and ss_hot read 4.89 dB. M1 now has 128 fingers at the first cut's current density, the load is four unit strips in parallel with one such strip as each replica's load, the gain target k rose from 7 to 8 units, the bleed source runs at a high overdrive with 0.4 um channels, and the buffer follower is a low-threshold device in its isolated well. The worst noise figure over the five corners and six mismatch seeds is now 4.29 dB at ss_hot (rf bench, schematic).
+
+Input match lost with the wider input device
+--------------------------------------------
+
+With 128 fingers S11 fell to -9.5 dB at ss_hot, because the real part of the input admittance was 13 mS against 20 mS while M1's capacitance added 9 mS of susceptance. Raising k to 8 raised the loop gain, which lowers the input resistance, so the feedback resistor could grow from 3.6 to 4.1 um and still give a worst S11 of -11.4 dB over the corners and seeds.
+
+Held gain followed the supply
+-----------------------------
+
+A 40 mV supply step with the code held moved the gain by 0.92 dB at ss_cold, 0.56 dB at ss_hot_rlow and 0.33 dB at ff_cold, where the stack feed was well in saturation. At ff_cold the follower's gate-source voltage rose 1.8 mV for a 37 mV smaller drain-source voltage, which is the drain-induced barrier lowering of the low-threshold device at 0.15 um (about 45 mV/V in the kit's models, against almost none at 0.25 um). M1 in moderate inversion turned that into 5% of its current. The follower and its stack copy now use 0.25 um channels, and the stack feed and its diode are three times wider. The largest change is 0.25 dB at ss_cold.
+
+Stack feed headroom
+-------------------
+
+The follower's bias stack must keep 150 mV of saturation margin on its PMOS feed at every code that a search visits. Three attempts were made. Widening and lengthening the feed to 200/1 um brought ss_cold from -38 to 20 mV. The follower and its copy at 0.25 um with a copy of two fingers and a feed of 300/0.5 um reached 61 mV at ss_cold, 63 mV at ss_hot_rlow and 107 mV at ss_hot. A follower of 250/0.3 um with a 0.8 pF coupling capacitor reached 67 mV at ss_cold and 113 mV at ss_hot_rlow, but the noise figure rose to 4.84 dB at ss_hot, and at tt the follower gate still drifted after CAL_DONE, so M1's current differed from the held value by more than 2%. That attempt was withdrawn. The margin is limited by the stack itself. At ss_cold and 1.71 V, VG2B is M1's gate-source voltage (about 0.85 V) plus the follower copy's threshold (about 0.65 V for the low-threshold device at 0.25 um), which leaves about 0.2 V for the copy's overdrive, the feed's saturation voltage (about 0.1 V) and the margin. The row stays open with its best figure, and the supply-step row, which the margin protects, is met.
+
+Buffer bias at the edge of saturation
+-------------------------------------
+
+The buffer sink kept 18 mV above its saturation voltage at ss_hot and its gate-bias feed -32 mV at ss_cold. The sink is now 75/1 um at a lower overdrive, the follower MB a low-threshold device, and the diode that sets the RFOUT level is eight fingers of 4/1 um, so RFOUT sits near 0.6 V. The least margins are 240 mV for the sink at ss_hot and 123 mV for the feed at ss_cold.
+
+Quiet row blind to ringing
+--------------------------
+
+The 1.5 fC kick gave only 4.3 mV peak-to-peak at RFOUT, so quiet_mv measured the drift of the held bias rather than the decay of the kick. The kick is now 25 fC into the pin, which gives 55 mV in the first 2 ns, and a straight line through the two halves of the quiet window is removed before the peak-to-peak is taken.
+
+Package stability with a shared ground bond
+-------------------------------------------
+
+The first package bench returned the mixer load and the second S-parameter port to the board's ground. The 0.25 nH VSS bond then carried both the input and the output returns, S12 reached 0.26 near 12.6 GHz and K fell to 0.43, whatever the decoupling. The mixer is on the integrator's die, so its load and port 2 now return to the IP's VSS, and K with the package is above 11 at every corner.

@@ -6,7 +6,7 @@ BENCHES = startup rf uncal iip3 comp package warmed cooled
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim typ cal corners tools-test test clean check-kit check-corner
+.PHONY: all cosim typ cal corners crossings tools-test test clean check-kit check-corner
 
 all: cosim
 
@@ -53,3 +53,8 @@ test: check-kit tools-test
 
 clean:
 	rm -rf build
+
+# once-only runs at the crossings outside the locked corners, recorded in doc/crossings.rst
+crossings: check-kit $(COSIM_LIB)
+	signoff sim benches/crossings.toml rf comp startup package --corner ff_hot_low,ff_rlow,sf,fs,ss_cold_rlow --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml powerdown --corner ff_hot --out build/pd

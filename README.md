@@ -20,25 +20,30 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
                                           +------------------+
 ```
 
-## Results at the typical corner
+## Results
 
-The figures below come from `signoff run signoff/almada_lna.toml` at tt (27 C, 1.8 V), simulated on the schematic with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout.
+The figures below come from `signoff sim signoff/almada_lna.toml` runs of the benches named, on the schematic with junction areas, estimated wire loads and an estimate of M1's gate resistance. The core is not drawn yet, so no figure comes from an extracted layout. The worst corner is the worst over the five corners of the locked limits, and for the rows marked with seeds also over six mismatch seeds at each corner.
 
-| Figure | Value | Specification | Run |
-|---|---|---|---|
-| Calibrated tone gain, RFIN to mixer input | 14.01 dB | at least 10 dB | startup, schematic |
-| Small-signal gain at the held code | 14.10 dB | at least 10 dB | rf, schematic |
-| S11, worst from 2.40 to 2.48 GHz | -15.3 dB | -8 dB or better | rf, schematic |
-| Noise figure at 2.44 GHz | 3.91 dB | at most 5 dB, 4 dB stretch | rf, schematic |
-| Least Rollett K, 0.1 to 20 GHz | 6.25 | above 1 | rf, schematic |
-| Largest abs(Delta), 0.1 to 20 GHz | 0.35 | below 1 | rf, schematic |
-| Calibration time after ENA | 1501 ns | at most 2000 ns | startup, schematic |
-| Power with the code held | 15.3 mW | at most 24 mW | startup, schematic |
-| RFOUT peak-to-peak after a kick, no input | 0.35 mV | at most 10 mV | startup, schematic |
-| IIP3, two tones at 2.44 and 2.46 GHz | -3.5 dBm | -8 dBm or better (stretch) | iip3, schematic |
-| Held code | 10 | between 1 and 30 | startup, schematic |
+| Figure | tt | Worst, where | Specification | Bench |
+|---|---|---|---|---|
+| Calibrated tone gain, RFIN to mixer input | 14.93 dB | 14.48 dB, ff_cold seed 4 | at least 10 dB | startup |
+| Small-signal gain at the held code | 15.00 dB | 14.56 dB, ff_cold seed 4 | at least 10 dB | rf, seeds |
+| S11, worst from 2.40 to 2.48 GHz | -13.6 dB | -11.4 dB, ss_hot seed 2 | -8 dB or better | rf, seeds |
+| Noise figure at 2.44 GHz | 3.48 dB | 4.29 dB, ss_hot seed 5 | at most 5 dB, 4 dB at tt (stretch) | rf, seeds |
+| Least Rollett K, 0.1 to 20 GHz | 11.6 | 9.5, ss_cold | above 1 | rf |
+| Largest abs(Delta), 0.1 to 20 GHz | 0.35 | 0.39, ss_hot | below 1 | rf |
+| Least K with the package | 12.5 | 11.1, ff_cold | above 1 | package |
+| Gain change with the package | 0.31 dB | 0.33 dB, ff_cold | at most 0.5 dB | package |
+| Gain change for a 40 mV supply step, code held | 0.15 dB | 0.25 dB, ss_cold | at most 0.3 dB | rf |
+| Calibration time after ENA | 1501 ns | 1501 ns | at most 2000 ns | startup |
+| Power with the code held | 22.2 mW | | at most 24 mW at tt | startup |
+| Peak power while calibrating | 32.6 mW | 43.6 mW, tt seed | under 30 mW at tt (design target) | startup |
+| RFOUT after the quiet kick, first 2 ns | 55.1 mV | 54.6 mV, ss_hot | at least 50 mV | startup |
+| RFOUT peak-to-peak 30 to 60 ns after the kick | 0.03 mV | 0.06 mV, ff_cold | at most 10 mV | startup |
+| IIP3, two tones at 2.44 and 2.46 GHz | -0.8 dBm | | -8 dBm or better (stretch) | iip3 |
+| Held code | 15 | 9 to 23 | between 1 and 30 | startup, seeds |
 
-The start-up run takes about 19 s of CPU on one thread at tt. Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.24 and 15.05 dB, 1.03 dB above and 0.77 dB below its typical value against the 1.5 dB allowed. At the code held fixed from tt, the gain spreads from 11.76 to 16.24 dB over the same corners (the uncal bench). Both come from the same signoff run on the schematic.
+Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 14.48 and 15.38 dB, 0.45 dB either side of its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 13.46 to 16.30 dB over the same corners (the uncal bench). The start-up run takes about 20 s of CPU on one thread at tt.
 
 ## Sign-off
 
@@ -51,15 +56,17 @@ The tools needed are ngspice 45 with d_cosim, Verilator, GNU make, Python 3 with
 ```
 make typ     # the whole circuit at 27 C and 1.8 V: S-parameters, .noise and the start-up transient
 make test    # the tool and logic tests, then signoff run, as CI runs them
+make corners # every bench at every corner with the mismatch seeds, and a table of figures by corner
+make crossings # the once-only runs outside the locked corners (doc/crossings.rst)
 ```
 
-`make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner.
+`make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
 
 ## Ports
 
 | Pin | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.71 to 1.89 V |
+| VDD, VSS | supply | 1.71 to 1.89 V. The integrator's package must give at most 1 nH and 0.1 ohm on VDD and at most 0.25 nH on VSS (four bonds or down-bonds in parallel), with pads of at most 200 fF. The IP carries its own damped decoupling (lna_decap) against that package. The mixer input on RFOUT must return to the IP's VSS on the die. |
 | RFIN | input | 50 ohm RF input, DC-biased at M1's gate voltage (about 0.75 to 0.85 V). The board supplies the 15 pF DC block. |
 | RFOUT | output | to the mixer input, 1 kohm in parallel with 70 fF behind the mixer's DC block |
 | IREF | input | 20 uA reference current into the IP |
@@ -69,19 +76,21 @@ make test    # the tool and logic tests, then signoff run, as CI runs them
 | CAL_DONE | output | high once the code is held |
 | CODE[4:0] | output | the held code, for readback |
 
+The IP operates from -40 to 85 C. The held code serves a temperature change across the whole range in either direction: a code found at one end keeps the gain and noise-figure rows at the other end (the warmed and cooled benches). Changes between inner temperatures are smaller and have not been simulated.
+
 ## Operation
 
-After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move half a unit dV/2 either side of the centre and the reference plates move k = 7 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
+After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
 
-The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps 11.2 dB of gain but raises the noise figure to 5.26 dB at ff_cold (the warmed bench), so ENA must be cycled after the chip has warmed from the cold end of its range towards the hot end. Smaller temperature changes have not been simulated.
+The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps at least 12.6 dB of gain and at most 4.57 dB of noise figure (ff_cold), and a code found at 85 C and held at -40 C keeps at least 15.2 dB and at most 2.90 dB (the warmed and cooled benches at four corners). ENA therefore need not be cycled after a temperature change inside the range.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: lna_gain, lna_fb, lna_buf, lna_dac, lna_sense, lna_comp, and the wrappers lna_core and lna_analog |
+| spice/ | one subcircuit a file: lna_gain, lna_fb, lna_buf, lna_dac, lna_sense, lna_comp, lna_decap, and the wrappers lna_core and lna_analog |
 | rtl/ | lna_cal and its wrapper for d_cosim |
-| benches/ | the ngspice decks and command benches that signoff runs, and the comparator's block bench |
+| benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, gate-resistance estimate, mixer load and package (board.spice), and the crossings configuration |
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table and the design failure notes |
+| doc/ | the design review table, the design failure notes and the crossing runs |

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the faults found by reviewing the plan before design, and the cases of a second reading of the plan (22 to 24). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
+The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), and the findings of the review of the first circuit and of its fixes (25 to 39). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The table keeps the faults found by reviewing the plan before design, and the ca
    * - 5
      - serious
      - The follower stack needed nearly all of 1.71 V at ss_cold.
-     - Isolated p-well follower, and a low-threshold follower after the nfet_01v8 version failed (see the failures note). Headroom is still negative at ss_cold and ss_hot_rlow.
-     - rf prints stack_headroom_mv. Listed as open in the failures note
+     - Isolated p-well follower, and a low-threshold follower after the nfet_01v8 version failed (see the failures note). The feed keeps 61 mV at ss_cold against 150 mV.
+     - rf row stack_headroom (pending, with three attempts in the failures note)
    * - 6
      - serious
      - The DC sensor does not see the output, cascode or buffer poles, which moved the RF gain at ss_hot.
@@ -86,7 +86,7 @@ The table keeps the faults found by reviewing the plan before design, and the ca
      - minor
      - The first trials of the search drew too much power with half-scale replicas.
      - Quarter-scale replicas. Cal_peak_mw is printed beside the power row.
-     - startup (cal_peak_mw is instantaneous and reaches 29 mW at ff_cold, above the 24 mW design target)
+     - startup (cal_peak_mw is instantaneous and reaches 32.6 mW at tt, above the 30 mW design target, listed in signoff/pending)
    * - 16
      - serious
      - A DC block in series with RFB gave a negative input conductance at low frequency.
@@ -130,5 +130,80 @@ The table keeps the faults found by reviewing the plan before design, and the ca
    * - 24
      - serious
      - A code calibrated cold and held while the chip warms can leave the gain below 10 dB.
-     - No change so far. The bias is not constant-current, so M1's current rises with temperature and the gain falls by about 0.6 dB at tt.
-     - warmed and cooled benches, held to 10 dB and 5 dB at four corners
+     - With the wider M1, the higher k and the quieter buffer, a code found at one end of the range keeps at least 12.6 dB and at most 4.57 dB at the other end. The README states that the held code serves the whole range in both directions.
+     - warmed and cooled benches, rows gain_warmed, nf_warmed, gain_cooled and nf_cooled at four corners
+   * - 25
+     - serious
+     - The noise figure had no room for the layout: 4.92 dB at ss_hot and 5.02 dB on a mismatch seed, before M1's gate resistance.
+     - M1 at 128 fingers with the load at four unit strips, k raised to 8, a quieter bleed and buffer, and M1's gate resistance entered in the benches as an estimate. Worst 4.29 dB at ss_hot on the seeds, schematic.
+     - rf rows nf and nf_seeds (six seeds at every corner). The extracted rows are pending (layout)
+   * - 26
+     - serious
+     - The stack feed left saturation at ss_hot_rlow and ss_cold, so a 40 mV supply step moved the held gain by up to 0.9 dB.
+     - The follower and its copy at 0.25 um, which removes the drain-induced barrier lowering that moved M1's gate with the supply, and a wider feed. The supply step moves the gain by at most 0.25 dB. The feed keeps 61 mV, not 150 mV, at ss_cold.
+     - rf rows supply_step and stack_headroom (stack_headroom is pending with three attempts, doc/failures.rst)
+   * - 27
+     - serious
+     - With the package's bond wires and no on-chip decoupling, K fell to 0.04 at ff_cold.
+     - lna_decap, an undamped MIM bank and a MIM bank in series with res_high_po strips, Q near 1 at the bond-wire resonance. The mixer load returns to the IP's VSS.
+     - package bench rows package_k, package_delta and package_gain at every corner
+   * - 28
+     - serious
+     - The quiet row could not see a sustained ringing, since the kick gave only 4.3 mV at RFOUT.
+     - A 25 fC kick that gives about 55 mV in the first 2 ns, printed as kick_mv, and quiet_mv with the straight-line drift removed.
+     - startup rows quiet and kick
+   * - 29
+     - minor
+     - The buffer's sink and its gate-bias feed sat at the saturation edge at ss_hot and ss_cold.
+     - MB a low-threshold device, MS at 75/1 um, RFOUT near 0.6 V. Least margins 240 mV (sink, ss_hot) and 123 mV (feed, ss_cold).
+     - rf rows buffer_sink_margin and buffer_feed_margin
+   * - 30
+     - serious
+     - No row read the settled code.
+     - A row holds the start-up code between 1 and 30 on the mismatch seeds at every corner. Codes settle from 9 to 23.
+     - startup row settled_code
+   * - 31
+     - serious
+     - The measurement tests passed wrong code (band edges only, the median noise density, unordered frequencies, unequal tones).
+     - Cases with an in-band S11 peak, an off-centre noise density, falling and repeated frequencies and unequal tones, and the IIP3 script takes a power for each tone. Each wrong version is a deliberate test bug in tests/mutants/ that the new cases catch.
+     - tests/test_mutants.py, tests/test_sparams.py, tests/test_noise_figure.py, tests/test_iip3.py
+   * - 32
+     - minor
+     - Pending rows quoted stale figures, the headroom was printed at the held code only, and the uncal row's description did not match its bench.
+     - signoff/pending quotes the figures of the runs named in it, the rf bench prints the headroom at the highest trial code, and the uncal bench holds the code that tt settles to (15), as the locked description says.
+     - signoff/pending, rf, uncal
+   * - 33
+     - minor
+     - A wrong corner or PDK_ROOT destroyed results or ran on a default, a bench outside signoff stopped with a KeyError, and helper values were printed unlabelled.
+     - The Makefile checks CORNER and PDK_ROOT before anything runs, command benches stop with a plain message outside signoff, and helper values carry units in their names.
+     - make cal CORNER=nokit, PDK_ROOT unset (run by hand)
+   * - 34
+     - minor
+     - The board source, DC block and mixer load were written out in five benches, and reasons repeated on every device.
+     - benches/board.spice holds the source, block, gate-resistance estimate, mixer load and package, and lna_sense gives shared reasons once on the group label.
+     - reading
+   * - 35
+     - serious
+     - MS at its first overdrive needed RFOUT above 0.85 V, which left nothing for the buffer gate's feed.
+     - As for 29: MS at a lower overdrive and a low-threshold MB.
+     - rf row buffer_feed_margin
+   * - 36
+     - serious
+     - More gm1 from current density would have raised the stack current and VG2B.
+     - The extra gm1 comes from M1's width (128 fingers at the first cut's density), and the follower copy runs at a lower density of two fingers.
+     - rf rows supply_step and stack_headroom
+   * - 37
+     - serious
+     - A damped decap shared with a 1 nH VSS bond put about 5.5 ohm into M1's source and load return.
+     - The package is 0.25 nH on VSS, stated in the README's Ports table as a requirement, and the undamped part of lna_decap carries the in-band return.
+     - package row package_gain (at most 0.33 dB)
+   * - 38
+     - moderate
+     - The lower RL alone left ss_hot at about 4.46 dB with the gate resistance.
+     - The buffer's share fell with the low-threshold MB and the longer, lower-gm MS, and the bleed's with a 0.4 um channel at high overdrive.
+     - rf row nf_seeds. Extracted rf pending (layout)
+   * - 39
+     - minor
+     - The gate-resistance estimate used the total width and left out the loop's weighting.
+     - Rsh Wf / (12 L nf) with one finger's width, entered 1.3 times, in benches/board.spice.
+     - rf benches

@@ -17,7 +17,4 @@ XM3 FS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=63.4
 * feedback resistor, DC-coupled so that it also biases the M1 gate
 XRFB FS IN VSS sky130_fd_pr__res_high_po_5p73 l=4.6
 
-* estimated wire loads, including the MIM bottom plate
-CW1 OUT VSS 10f
-CW2 FS VSS 10f
 .ends lna_fb

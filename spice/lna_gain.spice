@@ -14,7 +14,4 @@ XMP D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=13.05 as=13.05 pd
 XRL1 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=3.2
 XRL2 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=3.2
 
-* estimated wire loads
-CW1 D1 VSS 10f
-CW2 OUT VSS 15f
 .ends lna_gain

@@ -1,0 +1,519 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes as in spice/lna_gain.spice, lna_fb.spice and lna_buf.spice
+# transistors: kind, finger width, length, fingers
+# resistors: width, length, strips in parallel
+# capacitors: width, length
+SIZES = {
+    "M1": ("nfet", 5.0, 0.15, 72),
+    "M4": ("nfet", 5.0, 0.15, 28),
+    "MP": ("pfet", 5.0, 0.15, 9),
+    "M2": ("nfet_lvt", 5.0, 0.15, 15),
+    "M3": ("nfet", 10.0, 1.0, 6),
+    "MB": ("nfet", 5.0, 0.15, 20),
+    "MS": ("nfet", 10.0, 2.0, 6),
+    "RL": (5.73, 3.2, 2),
+    "RFB": (5.73, 4.6, 1),
+    "RB": (0.35, 4.2, 1),
+    "RBB": (0.35, 18.0, 1),
+    "CC": (16.0, 16.0),
+    "CB": (16.0, 16.0),
+}
+
+GDS = "build/layout/lna_core.gds"
+
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "nwell": (64, 20), "dnwell": (64, 18),
+    "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
+# cut size, spacing and the metal margin kept around each cut
+CUTS = {
+    "licon": (0.17, 0.17, 0.08), "mcon": (0.17, 0.19, 0.06), "via": (0.15, 0.17, 0.085),
+    "via2": (0.20, 0.20, 0.085), "via3": (0.20, 0.20, 0.09),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+SD = 0.33        # source or drain column between two gates, contact plus 0.08 to each gate
+BAR = 0.33       # gate bar, one licon plus 0.08 above and below
+BAR_GAP = 0.21   # diffusion edge to gate bar
+HEAD = 2.08      # res_high_po head length beyond poly.res
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
+
+    def label(self, layer, text, x, y):
+        for table in (LABELS, PINS):
+            index = self.layout.layer(*table[layer])
+            self.cell.shapes(index).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def cuts(self, cut, x1, y1, x2, y2, margin=None, space=None):
+        """Fills a box with as many cuts as fit, centred, keeping a margin inside it."""
+        size, least, default = CUTS[cut]
+        space = space or least
+        across, along = margin if margin is not None else (default, default)
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = int(math.floor((x2 - x1 - 2 * across + space) / (size + space) + 1e-6))
+        rows = int(math.floor((y2 - y1 - 2 * along + space) / (size + space) + 1e-6))
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no {cut} fits in {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}")
+        left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
+        bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x = left + i * (size + space)
+                y = bottom + j * (size + space)
+                self.box(cut, x, y, x + size, y + size)
+
+    def stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal from layer bottom up to layer top over one box, with the cuts between."""
+        layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
+        for layer in layers:
+            self.box(layer, x1, y1, x2, y2)
+        for layer in layers[:-1]:
+            self.cuts(CUT_ABOVE[layer], x1, y1, x2, y2)
+
+    def ring(self, x1, y1, x2, y2, width, kind, metal_width=None):
+        """Substrate or well tap ring as an outer box less an inner box, contacted to met1."""
+        def frame(grow, band):
+            outer = db.Region(db.Box(um(x1 - grow), um(y1 - grow), um(x2 + grow), um(y2 + grow)))
+            inner = db.Region(db.Box(um(x1 + band + grow * 0), um(y1 + band), um(x2 - band), um(y2 - band)))
+            return outer - inner
+        implant = "psdm" if kind == "p" else "nsdm"
+        self.region("tap", frame(0, width))
+        outer = db.Region(db.Box(um(x1 - 0.125), um(y1 - 0.125), um(x2 + 0.125), um(y2 + 0.125)))
+        inner = db.Region(db.Box(um(x1 + width + 0.125), um(y1 + width + 0.125),
+                                 um(x2 - width - 0.125), um(y2 - width - 0.125)))
+        self.region(implant, outer - inner)
+        self.region("li", frame(0, width))
+        metal = metal_width or width
+        self.region("met1", frame(0, metal))
+        # contacts along the four sides, the corners once and 0.15 clear of the ring's ends
+        for cut in ("licon", "mcon"):
+            self.cuts(cut, x1, y1, x2, y1 + width, (0.15, 0.085))
+            self.cuts(cut, x1, y2 - width, x2, y2, (0.15, 0.085))
+            self.cuts(cut, x1, y1 + width + 0.1, x1 + width, y2 - width - 0.1, (0.085, 0.15))
+            self.cuts(cut, x2 - width, y1 + width + 0.1, x2, y2 - width - 0.1, (0.085, 0.15))
+
+    def mos_row(self, x0, y0, kind, w, l, nf, strap=0.6, side=0.5):
+        """One row of nf gates of width w and length l, source and drain columns on met1,
+        each gate contacted at both ends to met1 straps that are joined on both sides of the
+        row. Returns the geometry."""
+        pitch = l + SD
+        right = x0 + nf * pitch + SD
+        top = y0 + w
+        columns = [x0 + i * pitch + SD / 2 for i in range(nf + 1)]
+        gates = [x0 + SD + i * pitch + l / 2 for i in range(nf)]
+
+        # diffusion, implant, threshold marker
+        self.box("diff", x0, y0, right, top)
+        implant = "psdm" if kind.startswith("pfet") else "nsdm"
+        self.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+        if kind.endswith("lvt"):
+            self.box("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+
+        # gates and the two bars
+        bar_left, bar_right = gates[0] - 0.25, gates[-1] + 0.25
+        for x in gates:
+            self.box("poly", x - l / 2, y0 - BAR_GAP, x + l / 2, top + BAR_GAP)
+        for y in (top + BAR_GAP, y0 - BAR_GAP - BAR):
+            self.box("poly", bar_left, y, bar_right, y + BAR)
+            self.box("li", bar_left, y, bar_right, y + BAR)
+            self.box("npc", gates[0] - 0.185, y - 0.02, gates[-1] + 0.185, y + BAR + 0.02)
+            for x in gates:
+                self.box("licon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+            mcon_pitch = max(pitch, 0.36)
+            count = int(math.floor((gates[-1] - gates[0]) / mcon_pitch + 1e-6)) + 1
+            for i in range(count):
+                x = gates[0] + i * mcon_pitch
+                self.box("mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+        outer_left, outer_right = x0 - 0.15 - side, right + 0.15 + side
+        strap_top = (top + BAR_GAP - 0.01, top + BAR_GAP - 0.01 + strap)
+        strap_bottom = (y0 - BAR_GAP + 0.01 - strap, y0 - BAR_GAP + 0.01)
+        self.box("met1", outer_left, strap_top[0], outer_right, strap_top[1])
+        self.box("met1", outer_left, strap_bottom[0], outer_right, strap_bottom[1])
+        self.box("met1", outer_left, strap_bottom[0], outer_left + side, strap_top[1])
+        self.box("met1", outer_right - side, strap_bottom[0], outer_right, strap_top[1])
+
+        # source and drain columns
+        for x in columns:
+            self.box("li", x - 0.085, y0, x + 0.085, top)
+            self.cuts("licon", x - 0.085, y0, x + 0.085, top, (0, 0.08))
+            self.box("met1", x - 0.13, y0, x + 0.13, top)
+            self.cuts("mcon", x - 0.13, y0, x + 0.13, top, (0.04, 0.08))
+        return {"columns": columns, "gates": gates, "left": x0, "right": right, "bottom": y0,
+                "top": top, "strap_top": strap_top, "strap_bottom": strap_bottom,
+                "outer": (outer_left, outer_right), "bar": (bar_left, bar_right)}
+
+    def column_met2(self, row, index, y_to):
+        """Takes one source or drain column up to met2 and runs met2 to y_to."""
+        x = row["columns"][index]
+        self.cuts("via", x - 0.13, row["bottom"], x + 0.13, row["top"], (0.055, 0.1))
+        self.box("met2", x - 0.13, min(row["bottom"], y_to), x + 0.13, max(row["top"], y_to))
+
+    def resistor(self, x, y, width, length, implants=True):
+        """A vertical res_high_po strip with its lower left poly corner at (x, y).
+        Returns the met1 boxes of its lower and upper heads."""
+        total = length + 2 * HEAD
+        self.box("poly", x, y, x + width, y + total)
+        self.box("polyres", x, y + HEAD, x + width, y + HEAD + length)
+        if implants:
+            self.implants(x, y, x + width, y + total)
+        heads = []
+        for low, high in ((y + 0.08, y + HEAD), (y + HEAD + length, y + total - 0.08)):
+            slots = max(1, int(math.floor((width - 0.19 - 2 * 0.08) / 0.71 + 1e-6)) + 1)
+            span = (slots - 1) * 0.71
+            for i in range(slots):
+                cx = x + width / 2 - span / 2 + i * 0.71
+                self.box("licon", cx - 0.095, low, cx + 0.095, high)
+            li_low, li_high = (y, y + HEAD + 0.08) if low < y + HEAD else (y + HEAD + length - 0.08, y + total)
+            self.box("li", x, li_low, x + width, li_high)
+            met = (x + 0.02, li_low + 0.06, x + width - 0.02, li_high - 0.06)
+            self.box("met1", *met)
+            self.cuts("mcon", *met)
+            heads.append(met)
+        return heads
+
+    def implants(self, x1, y1, x2, y2):
+        """rpm, npc and psdm around the poly of one resistor or a bank of them."""
+        grow = max(0.2, (1.27 - (x2 - x1)) / 2)
+        self.box("rpm", x1 - grow, y1 - 0.2, x2 + grow, y2 + 0.2)
+        self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+        self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+
+    def mim(self, x, y, w, l):
+        """cap_mim_m3_1 with capm at (x, y); the met3 bottom plate reaches 0.2 beyond capm and
+        the met4 top plate sits 0.2 inside it. Callers add their own tabs."""
+        self.box("capm", x, y, x + w, y + l)
+        self.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+        self.box("met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+        # a sparse via3 field keeps the resistance extraction short
+        self.cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2, (0.1, 0.1), 1.0)
+
+    def isolated_well(self, x1, y1, x2, y2):
+        """Deep n-well box with its n-well ring, 0.4 outside and 1.03 inside the edge, and an
+        n-tap ring on met1 along the middle of it."""
+        self.box("dnwell", x1, y1, x2, y2)
+        outer = db.Region(db.Box(um(x1 - 0.4), um(y1 - 0.4), um(x2 + 0.4), um(y2 + 0.4)))
+        inner = db.Region(db.Box(um(x1 + 1.03), um(y1 + 1.03), um(x2 - 1.03), um(y2 - 1.03)))
+        self.region("nwell", outer - inner)
+        self.ring(x1 + 0.14, y1 + 0.14, x2 - 0.14, y2 - 0.14, 0.34, "n")
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+
+RING = 0.34      # tap ring width
+CLEAR = 0.35     # ring to the nearest met1 of a row
+STRAP = 1.0      # gate strap height
+SIDE = 0.5       # strap joiner width
+FRAME_X = 0.15 + SIDE                   # diffusion edge to the outer edge of the gate frame
+FRAME_BELOW = BAR_GAP - 0.01 + STRAP    # diffusion bottom to the frame bottom
+FRAME_ABOVE = BAR_GAP - 0.01 + STRAP
+
+
+def row_width(size):
+    kind, w, l, nf = size
+    return nf * (l + SD) + SD + 2 * FRAME_X
+
+
+def row_height(size):
+    return size[1] + FRAME_BELOW + FRAME_ABOVE
+
+
+def place_row(d, left, bottom, size):
+    """A finger row whose gate frame has its lower left corner at (left, bottom)."""
+    kind, w, l, nf = size
+    return d.mos_row(left + FRAME_X, bottom + FRAME_BELOW, kind, w, l, nf, STRAP, SIDE)
+
+
+def columns(row, parity):
+    return [i for i in range(len(row["columns"])) if i % 2 == parity]
+
+
+def middle(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def follower_column(d, left, sink, follower, mid_name):
+    """A sink in a substrate ring with a follower above it in an isolated p-well, the sink's
+    drains and the follower's sources and body meeting on a met2 bus between them."""
+    out = {}
+    inner = RING + CLEAR
+    sink_row = place_row(d, left + inner, 2.0, sink)
+    ring_right = left + inner + row_width(sink) + CLEAR + RING
+    ring_top = sink_row["strap_top"][1] + CLEAR + RING
+    d.ring(left, 0, ring_right, ring_top, RING, "p")
+
+    # sink sources to the substrate band and the VSS rail
+    for i in columns(sink_row, 0):
+        d.column_met2(sink_row, i, 0.5)
+    d.box("met2", left, 0, ring_right, 1.8)
+    d.cuts("via", left, 0, ring_right, RING)
+    d.cuts("via2", left, 0, ring_right, 1.8)
+
+    # the bus between sink drains and follower sources
+    mid = (ring_top + 0.3, ring_top + 1.3)
+    for i in columns(sink_row, 1):
+        d.column_met2(sink_row, i, mid[1])
+
+    # follower in its isolated well
+    well_bottom = ring_top + 1.6
+    well_left = left + 0.3
+    body = well_left + 1.33, well_bottom + 1.33
+    follower_row = place_row(d, body[0] + inner, body[1] + inner, follower)
+    body_right = body[0] + inner + row_width(follower) + CLEAR + RING
+    body_top = follower_row["strap_top"][1] + CLEAR + RING
+    d.ring(body[0], body[1], body_right, body_top, RING, "p")
+    well = (well_left, well_bottom, body_right + 1.33, body_top + 1.33)
+    d.isolated_well(*well)
+    d.box("met2", min(left, well_left), mid[0], max(ring_right, well[2]), mid[1])
+
+    # follower sources and body to the bus
+    for i in columns(follower_row, 0):
+        d.column_met2(follower_row, i, mid[0] + 0.2)
+        x = follower_row["columns"][i]
+        d.cuts("via", x - 0.13, body[1], x + 0.13, body[1] + RING, (0.055, 0.085))
+    out.update(sink=sink_row, follower=follower_row, ring=(left, 0, ring_right, ring_top),
+               mid=mid, well=well, body=(body[0], body[1], body_right, body_top),
+               right=max(ring_right, well[2] + 0.4), left=min(left, well_left - 0.4))
+    return out
+
+
+def follower_drains(d, column, rail_bottom):
+    """Follower drains and the n-well ring up to a met2 bar under the VDD rail."""
+    row = column["follower"]
+    well = column["well"]
+    ring_top = (well[3] - 0.14 - RING, well[3] - 0.14)
+    drains = columns(row, 1)
+    for i in drains:
+        d.column_met2(row, i, rail_bottom + 0.5)
+        x = row["columns"][i]
+        d.cuts("via", x - 0.13, ring_top[0], x + 0.13, ring_top[1], (0.055, 0.085))
+    x1 = row["columns"][drains[0]] - 0.13
+    x2 = row["columns"][drains[-1]] + 0.13
+    d.box("met2", x1, rail_bottom, x2, rail_bottom + 1.0)
+    d.cuts("via2", x1, rail_bottom, x2, rail_bottom + 1.0)
+
+
+def gate_riser(d, row, y_to):
+    """met2 from the left joiner of a row's gate frame up to y_to. Returns its box."""
+    x1 = row["outer"][0]
+    y1 = row["strap_bottom"][0]
+    y2 = row["strap_top"][1]
+    d.cuts("via", x1, y1, x1 + SIDE, y2, (0.1, 0.1))
+    box = (x1, y1, x1 + SIDE, y_to)
+    d.box("met2", *box)
+    return box
+
+
+def resistor_bank(d, x, y, width, length, strips):
+    """Active strips with one dummy each side, the dummies' heads tied together on met1.
+    Returns the active strips' heads and the dummies' lower heads."""
+    pitch = width + 0.8
+    active, dummies = [], []
+    right = x + (strips + 2) * pitch - 0.8
+    d.implants(x, y, right, y + length + 2 * HEAD)
+    for i in range(strips + 2):
+        heads = d.resistor(x + i * pitch, y, width, length, implants=False)
+        if i in (0, strips + 1):
+            bar = x + i * pitch + (-0.6 if i == 0 else width + 0.2)
+            d.box("met1", bar, heads[0][1], bar + 0.4, heads[1][3])
+            d.box("met1", min(bar, heads[0][0]), heads[0][1], max(bar + 0.4, heads[0][2]), heads[0][3])
+            d.box("met1", min(bar, heads[1][0]), heads[1][1], max(bar + 0.4, heads[1][2]), heads[1][3])
+            dummies.append(heads[0])
+        else:
+            active.append(heads)
+    return active, dummies, right
+
+
+def draw(sizes):
+    d = Drawing("lna_core")
+    inner = RING + CLEAR
+
+    # gain stage: M1, M4 above it, MP in an n-well to the right of M4, one substrate ring
+    m1 = place_row(d, inner, 2.0, sizes["M1"])
+    m4_bottom = m1["strap_top"][1] + 0.4
+    m4 = place_row(d, inner, m4_bottom, sizes["M4"])
+    mp_block = row_width(sizes["MP"]) + 2 * (CLEAR + RING + 0.2)
+    ring_inner_right = max(inner + row_width(sizes["M1"]) + CLEAR,
+                           inner + row_width(sizes["M4"]) + 1.5 + mp_block + 0.7)
+    mp_left = ring_inner_right - 0.7 - 0.2 - RING - CLEAR - row_width(sizes["MP"])
+    mp = place_row(d, mp_left, m4_bottom + 0.6, sizes["MP"])
+    mp_ring = (mp_left - CLEAR - RING, mp["strap_bottom"][0] - CLEAR - RING,
+               mp["outer"][1] + CLEAR + RING, mp["strap_top"][1] + CLEAR + RING)
+    d.ring(*mp_ring, RING, "n")
+    d.box("nwell", mp_ring[0] - 0.2, mp_ring[1] - 0.2, mp_ring[2] + 0.2, mp_ring[3] + 0.2)
+    gain_top = max(m4["strap_top"][1] + CLEAR, mp_ring[3] + 0.2 + 0.5) + RING
+    gain_right = ring_inner_right + RING
+    d.ring(0, 0, gain_right, gain_top, RING, "p")
+
+    # M1 sources to the substrate band, which is VSS
+    for i in columns(m1, 0):
+        d.column_met2(m1, i, 0.5)
+    d.box("met2", 0, 0, gain_right, 1.8)
+    d.cuts("via", 0, 0, gain_right, RING)
+    d.cuts("via2", 0, 0, gain_right, 1.8)
+    d.label("met2", "VSS", gain_right / 2, 0.9)
+
+    # D1: M1 drains, M4 sources and MP drains on one met2 band
+    d1 = (m1["top"] + 0.41, m4["bottom"] - 0.38)
+    for i in columns(m1, 1):
+        d.column_met2(m1, i, d1[1] - 0.2)
+    for i in columns(m4, 0):
+        d.column_met2(m4, i, d1[0] + 0.2)
+    for i in columns(mp, 1):
+        d.column_met2(mp, i, d1[0] + 0.2)
+    d.box("met2", inner, d1[0], ring_inner_right, d1[1])
+
+    # MP sources to a met2 bar over the n-well ring's top side, then up on met3
+    mp_bar = (mp_ring[3] - RING - 0.3, mp_ring[3] + 0.36)
+    for i in columns(mp, 0):
+        d.column_met2(mp, i, mp_bar[0] + 0.2)
+    d.box("met2", mp_ring[0], mp_bar[0], mp_ring[2], mp_bar[1])
+    d.cuts("via", mp_ring[0], mp_ring[3] - RING, mp_ring[2], mp_ring[3], (0.1, 0.085))
+    d.cuts("via2", mp_ring[0], mp_bar[0], mp_ring[2], mp_bar[1])
+
+    # OUT: M4 drains up to a band above the ring, RL on it, met4 up from its left end
+    out_band = (gain_top + 0.3, gain_top + 1.8)
+    for i in columns(m4, 1):
+        d.column_met2(m4, i, out_band[0] + 0.2)
+    rl_width, rl_length, rl_strips = sizes["RL"]
+    rl, rl_dummies, rl_right = resistor_bank(d, inner, out_band[0] + 0.5, rl_width, rl_length, rl_strips)
+    for heads in rl:
+        box = heads[0]
+        d.cuts("via", box[0], max(box[1], out_band[0]), box[2], min(box[3], out_band[1]))
+    for box in rl_dummies:
+        d.box("met1", box[0], gain_top - RING, box[2], box[1] + 0.5)
+    d.box("met2", -3.0, out_band[0], rl[-1][0][2], out_band[1])
+    d.stack("met2", "met4", -3.0, out_band[0], -1.0, out_band[1])
+
+    # feedback resistor beside the gain ring; RFIN reaches its lower head on met2 and met3
+    rfb_width, rfb_length, rfb_strips = sizes["RFB"]
+    rfb_left = gain_right + 1.2
+    rfb, _, rfb_right = resistor_bank(d, rfb_left, m1["bottom"] - 1.0, rfb_width, rfb_length, rfb_strips)
+    for box in _:
+        d.box("met1", box[0], box[1], box[2], box[3])
+    head = rfb[0][0]
+    route = (m1["outer"][1] - 0.35, m1["bottom"], head[2], m1["top"])
+    d.stack("met2", "met3", *route)
+    d.cuts("via", route[0], route[1], m1["outer"][1], route[3], (0.1, 0.1))
+    d.cuts("via", head[0], route[1], head[2], head[3])
+    d.label("met1", "RFIN", m1["outer"][0] + SIDE / 2, (m1["bottom"] + m1["top"]) / 2)
+
+    # feedback and buffer columns
+    fb_left = rfb_right + 2.5
+    fb = follower_column(d, fb_left, sizes["M3"], sizes["M2"], "FS")
+    rbb_x = fb["right"] + 3.0
+    buf_left = max(rbb_x + 2.5, fb["well"][2] + 6.6 - 0.3)
+    buf = follower_column(d, buf_left, sizes["MS"], sizes["MB"], "RFOUT")
+    right = max(buf["right"], buf_left + sizes["CB"][0] + 0.5)
+    d.label("met2", "RFOUT", (buf["ring"][0] + buf["ring"][2]) / 2, sum(buf["mid"]) / 2)
+    d.label("met1", "VTAIL", fb["sink"]["outer"][0] + SIDE / 2, sum(fb["sink"]["strap_top"]) / 2)
+    d.label("met1", "VSINK", buf["sink"]["outer"][0] + SIDE / 2, sum(buf["sink"]["strap_top"]) / 2)
+
+    # FS: the upper head of RFB up to met3 and across to the feedback bus
+    head = rfb[0][1]
+    fs = (head[0], head[1], head[2], fb["mid"][1])
+    d.box("met2", *head)
+    d.cuts("via", *head)
+    d.stack("met2", "met3", head[0], head[1], head[2], head[3])
+    d.box("met3", *fs)
+    d.box("met3", head[0], fb["mid"][0], fb_left + 2.0, fb["mid"][1])
+    d.cuts("via2", fb_left, fb["mid"][0], fb_left + 2.0, fb["mid"][1])
+
+    # RB beside the follower well, fed from M4's gate frame on met4
+    rb_width, rb_length, _ = sizes["RB"]
+    rb_x = fb_left - 1.6
+    rb_y = m4["strap_top"][1] - 0.2
+    rb = d.resistor(rb_x, rb_y, rb_width, rb_length)
+    pad = (rb_x - 1.2, rb[0][1], rb[0][2], rb[0][3])
+    d.box("met1", *pad)
+    d.stack("met1", "met4", pad[0], pad[1], pad[0] + 1.0, pad[3])
+    joiner = (m4["outer"][1] - SIDE, d1[1] + 0.4, m4["outer"][1], m4["strap_top"][1])
+    d.stack("met1", "met4", *joiner)
+    d.box("met4", joiner[0], pad[1], pad[0] + 1.0, pad[1] + 1.0)
+    d.box("met4", joiner[0], joiner[3] - 1.0, joiner[2], pad[1] + 1.0)
+    d.label("met1", "VG2B", m4["outer"][0] + SIDE / 2, sum(m4["strap_top"]) / 2)
+    d.label("met1", "VBP", mp["outer"][0] + SIDE / 2, sum(mp["strap_top"]) / 2)
+
+    # RBB between the two columns, VBB at its lower head
+    rbb_width, rbb_length, _ = sizes["RBB"]
+    rbb = d.resistor(rbb_x, 3.0, rbb_width, rbb_length)
+    d.label("met1", "VBB", *middle(rbb[0]))
+
+    # VDD rail above the tallest part, and VSS rail under everything
+    rail = max(rl[0][1][3], rb[1][3], rbb[1][3], fb["well"][3] + 0.4, buf["well"][3] + 0.4) + 0.6
+    rail = (rail, rail + 2.5)
+    d.box("met3", -3.0, rail[0], right, rail[1])
+    d.box("met3", -3.0, 0, right, 1.8)
+    d.label("met3", "VDD", right - 1.0, sum(rail) / 2)
+    for heads in rl:
+        box = heads[1]
+        d.cuts("via", *box)
+        d.box("met2", box[0], box[1], box[2], rail[0] + 1.0)
+        d.cuts("via2", box[0], rail[0], box[2], rail[0] + 1.0)
+    d.box("met3", mp_ring[0], mp_bar[0], mp_ring[2], rail[0])
+    follower_drains(d, fb, rail[0])
+    follower_drains(d, buf, rail[0])
+
+    # follower gates up to the MIM bottom plates, the bias resistors' upper heads on the way
+    mims = rail[1] + 2.5
+    for column, resistor, cap in ((fb, rb, "CC"), (buf, rbb, "CB")):
+        riser = gate_riser(d, column["follower"], rail[1] + 1.2)
+        head = resistor[1]
+        pad = (head[0], head[1], riser[0], head[1] + 0.6)
+        d.box("met1", head[0], head[1], head[2] + 1.0, head[3])
+        d.cuts("via", head[2] + 0.2, head[1], head[2] + 1.0, head[1] + 0.8)
+        d.box("met2", head[2] + 0.2, head[1], riser[2], head[1] + 0.8)
+        width, length = sizes[cap]
+        left = column["ring"][0]
+        d.mim(left, mims, width, length)
+        d.box("met3", riser[0], rail[1] + 0.5, riser[2], mims)
+        d.cuts("via2", riser[0], rail[1] + 0.5, riser[2], rail[1] + 1.2)
+        # OUT to the top plate through a tab over the capm edge
+        d.box("met4", left + width / 2 - 2.0, mims + length - 1.0, left + width / 2 + 2.0, mims + length + 2.0)
+
+    # OUT on met4 from the gain band up and over both top plates
+    d.box("met4", -3.0, out_band[0], -1.0, mims + sizes["CC"][1] + 2.0)
+    d.box("met4", -3.0, mims + sizes["CC"][1] + 1.0, right, mims + sizes["CC"][1] + 3.0)
+    return d
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else GDS
+    draw(SIZES).write(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -415,8 +415,9 @@ def draw(sizes):
         d.cuts("via", box[0], max(box[1], out_band[0]), box[2], min(box[3], out_band[1]))
     for box in rl_dummies:
         d.box("met1", box[0], gain_top - RING, box[2], box[1] + 0.5)
-    d.box("met2", -3.0, out_band[0], rl[-1][0][2], out_band[1])
-    d.stack("met2", "met4", -3.0, out_band[0], -1.0, out_band[1])
+    out_riser = (rl[-1][0][2] + 0.5, rl[-1][0][2] + 2.5)
+    d.box("met2", inner, out_band[0], out_riser[1], out_band[1])
+    d.stack("met2", "met4", out_riser[0], out_band[0], out_riser[1], out_band[1])
 
     # feedback resistor beside the gain ring; RFIN reaches its lower head on met2 and met3
     rfb_width, rfb_length, rfb_strips = sizes["RFB"]
@@ -475,8 +476,8 @@ def draw(sizes):
     # VDD rail above the tallest part, and VSS rail under everything
     rail = max(rl[0][1][3], rb[1][3], rbb[1][3], fb["well"][3] + 0.4, buf["well"][3] + 0.4) + 0.6
     rail = (rail, rail + 2.5)
-    d.box("met3", -3.0, rail[0], right, rail[1])
-    d.box("met3", -3.0, 0, right, 1.8)
+    d.box("met3", 0, rail[0], right, rail[1])
+    d.box("met3", 0, 0, right, 1.8)
     d.label("met3", "VDD", right - 1.0, sum(rail) / 2)
     for heads in rl:
         box = heads[1]
@@ -505,8 +506,8 @@ def draw(sizes):
         d.box("met4", left + width / 2 - 2.0, mims + length - 1.0, left + width / 2 + 2.0, mims + length + 2.0)
 
     # OUT on met4 from the gain band up and over both top plates
-    d.box("met4", -3.0, out_band[0], -1.0, mims + sizes["CC"][1] + 2.0)
-    d.box("met4", -3.0, mims + sizes["CC"][1] + 1.0, right, mims + sizes["CC"][1] + 3.0)
+    d.box("met4", out_riser[0], out_band[0], out_riser[1], mims + sizes["CC"][1] + 2.0)
+    d.box("met4", out_riser[0], mims + sizes["CC"][1] + 1.0, right, mims + sizes["CC"][1] + 3.0)
     return d
 
 

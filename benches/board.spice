@@ -1,13 +1,5 @@
 * board and mixer around the IP, for every bench
 
-* M1's distributed gate resistance, Rsh Wf / (12 L nf) with both ends contacted, entered
-* 1.3 times because its noise counts that much more inside the feedback loop. This is an
-* estimate for the schematic, since the kit's models carry no gate resistance.
-.subckt gate_resistance outside pin
-.param sheet=48.2 finger=5 length=0.15 fingers=72
-rgate outside pin {1.3*sheet*finger/(12*length*fingers)}
-.ends gate_resistance
-
 * 50 ohm source and the board's 15 pF DC block
 .subckt board_input source pin noisy=1
 rsource source board 50 noisy={noisy}

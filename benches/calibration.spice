@@ -23,5 +23,5 @@ aout [cal_done comp_clk step az sense_en code4 code3 code2 code1 code0]
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 
 * the IP
-xdut vdd 0 rfin rfout iref ena_pin code0_pin code1_pin code2_pin code3_pin code4_pin
+xdut vdd 0 rf_pin rfout iref ena_pin code0_pin code1_pin code2_pin code3_pin code4_pin
 + sense_en_pin az_pin step_pin comp_clk_pin comp_pin lna_analog

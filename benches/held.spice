@@ -13,5 +13,5 @@ vstep step_pin 0 0
 vlatch comp_clk_pin 0 0
 
 * the IP
-xdut vdd 0 rfin rfout iref ena_pin code0_pin code1_pin code2_pin code3_pin code4_pin
+xdut vdd 0 rf_pin rfout iref ena_pin code0_pin code1_pin code2_pin code3_pin code4_pin
 + sense_en_pin az_pin step_pin comp_clk_pin comp_pin lna_analog

@@ -16,7 +16,6 @@ DECK = """almada_lna two-tone bench
 vtone1 rf_src mid sin(0 {tone} 2.44g 2.0u 0 0)
 vtone2 mid 0 sin(0 {tone} 2.46g 2.0u 0 0)
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
 * forces a time point every 5 ps while the tones run

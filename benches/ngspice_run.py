@@ -9,8 +9,13 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
-M1 = "@m.xdut.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8"
 REPLICA = "@m.xdut.xsense.xm1a.msky130_fd_pr__nfet_01v8"
+
+# the core's devices in its schematic, by gate net
+SCHEMATIC_DEVICES = {
+    "RFIN": "@m.xdut.xcore.xgain.xm1.msky130_fd_pr__nfet_01v8",
+    "VSINK": "@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8",
+}
 
 
 def signoff_folders(bench):
@@ -47,14 +52,37 @@ def simulate(work, name, text, bench):
 
 
 def preamble(root):
-    """The kit header, the listed cells, the wrappers above them and the board, as signoff gives them."""
+    """The kit header, the listed cells with the extracted core, the wrapper above them and the board."""
     return f"""
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
-.include {root}/spice/lna_core.spice
 .include {root}/spice/lna_analog.spice
 .include {root}/benches/board.spice
 """
+
+
+def core_devices(gate):
+    """Probes of the core's nfets whose gate is the net gate. The extracted core is flat, with
+    one device for each finger, so each finger on that gate is listed; the schematic has one."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt lna_core\b.*?^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        sys.exit("no lna_core in " + os.environ["SIGNOFF_NETLIST"])
+    probes = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5].startswith("sky130_fd_pr__nfet"):
+            if fields[2].split("__")[0].upper() == gate:
+                probes.append(f"@m.xdut.xcore.{fields[0].lower()}.m{fields[5]}")
+    return probes or [SCHEMATIC_DEVICES[gate]]
+
+
+def current_sum(name, probes):
+    """Control lines that add the drain currents of the probes into the vector name."""
+    lines = [f"let {name} = {probes[0]}[id]"]
+    lines += [f"let {name} = {name} + {probe}[id]" for probe in probes[1:]]
+    return "\n".join(lines)
 
 
 def at_temperature(deck, temperature):
@@ -80,12 +108,13 @@ CALIBRATION = """almada_lna calibration transient
 * board source without a tone, and the mixer input
 vrf rf_src 0 0
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
 .control
-save v(vdd) v(cal_done_pin) v(sense_en_pin) v(step_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) {m1}[id] {replica}[id]
+save v(vdd) v(cal_done_pin) v(sense_en_pin) v(step_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) {replica}[id]
+{m1_saves}
 tran 200p 2.0u 0 2n
+{m1_sum}
 meas tran t_done when v(cal_done_pin)=0.9 rise=1
 meas tran supply find v(vdd) at=1.99u
 let code_now = (16*v(code4_pin) + 8*v(code3_pin) + 4*v(code2_pin) + 2*v(code1_pin) + v(code0_pin))/supply
@@ -95,7 +124,7 @@ meas tran trial_2 find code_now when v(step_pin)=0.9 rise=2
 meas tran trial_3 find code_now when v(step_pin)=0.9 rise=3
 meas tran trial_4 find code_now when v(step_pin)=0.9 rise=4
 meas tran trial_5 find code_now when v(step_pin)=0.9 rise=5
-meas tran m1_held find {m1}[id] at=1.99u
+meas tran m1_held find m1_id at=1.99u
 meas tran replica_cal find {replica}[id] when v(sense_en_pin)=0.9 fall=1 td=-10n
 echo "result code $&code"
 echo "result trial_1 $&trial_1"
@@ -114,7 +143,10 @@ echo "result t_done $&t_done"
 def calibrate(root, work, bench, temperature=None):
     """Runs the start-up calibration and returns the held code, the highest trial code,
     M1's held current and a replica's current at the end of the search."""
-    deck = CALIBRATION.format(preamble=preamble(root), root=root, m1=M1, replica=REPLICA)
+    m1 = core_devices("RFIN")
+    deck = CALIBRATION.format(preamble=preamble(root), root=root, replica=REPLICA,
+                              m1_saves="\n".join(f"save {probe}[id]" for probe in m1),
+                              m1_sum=current_sum("m1_id", m1))
     results = simulate(work, "calibration", at_temperature(deck, temperature), bench)
     code, m1_tran, replica_cal, _ = need(results, bench, "code", "m1_tran", "replica_cal", "t_done")
     trials = need(results, bench, *[f"trial_{bit}" for bit in range(1, 6)])

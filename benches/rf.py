@@ -8,11 +8,10 @@ import argparse
 import os
 import sys
 
-from ngspice_run import (M1, at_temperature, calibrate, need, preamble, run_tool, signoff_folders,
-                         simulate)
+from ngspice_run import (at_temperature, calibrate, core_devices, current_sum, need, preamble,
+                         run_tool, signoff_folders, simulate)
 
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
-BUFFER_SINK = "@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8"
 BUFFER_FEED = "@m.xdut.xdac.xmpg.msky130_fd_pr__pfet_01v8"
 CURRENT_TOLERANCE = 0.02
 
@@ -28,12 +27,12 @@ SMALL_SIGNAL = """almada_lna rf bench, held code
 * noiseless source and mixer load, so that the noise is the IP's own
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input noisy=0
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load noisy=0
 
 .control
 op
-echo "result m1_op $&{m1}[id]"
+{m1_sum}
+echo "result m1_op $&m1_op"
 echo "result ms_vds $&{sink}[vds]"
 echo "result ms_vdsat $&{sink}[vdsat]"
 echo "result bias_feed_vds $&{feed}[vds]"
@@ -56,7 +55,6 @@ HEADROOM = """almada_lna rf bench, stack feed at the highest trial code
 .include {root}/benches/held.spice
 vrf rf_src 0 0
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
 .control
@@ -73,7 +71,6 @@ SUPPLY = """almada_lna rf bench, gain after a supply step with the code held
 .include {root}/benches/held.spice
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
 .control
@@ -97,7 +94,6 @@ SPARAMETERS = """almada_lna rf bench, S-parameters at the held code
 * ports behind DC blocks, since ngspice's ports are DC-coupled 50 ohm sources
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 cport1 port1 rf_pin 10n
-xgate rf_pin rfin gate_resistance
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
 cport2 port2 rfout 10n
 
@@ -133,7 +129,9 @@ def main():
 
     calibration = calibrate(root, work, "rf", options.calibrate_temp)
     code = calibration["code"]
-    fill = dict(preamble=preamble(root), code=code, root=root, m1=M1, sink=BUFFER_SINK,
+    # one finger of the buffer sink stands for all of them
+    fill = dict(preamble=preamble(root), code=code, root=root,
+                m1_sum=current_sum("m1_op", core_devices("RFIN")), sink=core_devices("VSINK")[0],
                 feed=BUFFER_FEED, stack=STACK_FEED)
 
     held = simulate(work, "held", at_temperature(SMALL_SIGNAL.format(**fill), measure), "rf")

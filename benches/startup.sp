@@ -1,5 +1,4 @@
 almada_lna start-up, calibration and tone gain
-.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/benches/board.spice
 
@@ -10,7 +9,6 @@ almada_lna start-up, calibration and tone gain
 .param t_tone=2.06u t_stop=2.16u
 vrf rf_src 0 sin(0 6.325m 2.44g {t_tone} 0 0)
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 
 * kick into the input at the start of the quiet window, 20 fC, large enough that a ringing
 * that does not decay reads well above the quiet row and still small-signal at M1's gate

@@ -1,5 +1,4 @@
 almada_lna gain at the code that the typical corner settles to
-.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/benches/board.spice
 .param code=10
@@ -7,7 +6,6 @@ almada_lna gain at the code that the typical corner settles to
 
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
 .control

@@ -29,8 +29,28 @@ cal: $(COSIM_LIB)
 tools-test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
-test: tools-test
+test: tools-test build/layout/lna_core.gds
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# the drawn core: layout, its checks and extraction, and the rf bench on the extraction
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CORE_GDS = build/layout/lna_core.gds
+
+.PHONY: layout layout-plot
+
+$(CORE_GDS): layout/lna_core.py
+	$(PYTHON) layout/lna_core.py
+
+layout: $(CORE_GDS) $(COSIM_LIB)
+	signoff run signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/wiring.py
+	signoff sim $(CONFIG) rf --corner tt
+
+# the picture in doc/, redrawn by hand after a layout change
+layout-plot: $(CORE_GDS)
+	$(PYTHON) layout/plot_core.py

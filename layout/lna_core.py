@@ -46,7 +46,7 @@ STACK = ["li", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 
 SD = 0.33        # source or drain column between two gates, contact plus 0.08 to each gate
-BAR = 0.33       # gate bar, one licon plus 0.08 above and below
+BAR = 0.67       # gate bar, two rows of licons with 0.08 above and below
 BAR_GAP = 0.21   # diffusion edge to gate bar
 HEAD = 2.08      # res_high_po head length beyond poly.res
 
@@ -150,7 +150,8 @@ class Drawing:
             self.box("li", bar_left, y, bar_right, y + BAR)
             self.box("npc", gates[0] - 0.185, y - 0.02, gates[-1] + 0.185, y + BAR + 0.02)
             for x in gates:
-                self.box("licon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+                for row in (y + 0.08, y + BAR - 0.25):
+                    self.box("licon", x - 0.085, row, x + 0.085, row + 0.17)
             mcon_pitch = max(pitch, 0.36)
             count = int(math.floor((gates[-1] - gates[0]) / mcon_pitch + 1e-6)) + 1
             for i in range(count):
@@ -174,11 +175,17 @@ class Drawing:
                 "top": top, "strap_top": strap_top, "strap_bottom": strap_bottom,
                 "outer": (outer_left, outer_right), "bar": (bar_left, bar_right)}
 
-    def column_met2(self, row, index, y_to):
-        """Takes one source or drain column up to met2 and runs met2 to y_to."""
+    def column_met2(self, row, index, y_to, reach=1.4):
+        """Takes one source or drain column up to met2 at its end nearest y_to and runs met2
+        on to y_to. The met2 covers only that end, so that source and drain strips do not run
+        side by side along the fingers."""
         x = row["columns"][index]
-        self.cuts("via", x - 0.13, row["bottom"], x + 0.13, row["top"], (0.055, 0.1))
-        self.box("met2", x - 0.13, min(row["bottom"], y_to), x + 0.13, max(row["top"], y_to))
+        if y_to < row["bottom"]:
+            window = (row["bottom"], min(row["top"], row["bottom"] + reach))
+        else:
+            window = (max(row["bottom"], row["top"] - reach), row["top"])
+        self.cuts("via", x - 0.13, window[0], x + 0.13, window[1], (0.055, 0.1))
+        self.box("met2", x - 0.13, min(window[0], y_to), x + 0.13, max(window[1], y_to))
 
     def resistor(self, x, y, width, length, implants=True):
         """A vertical res_high_po strip with its lower left poly corner at (x, y).
@@ -363,7 +370,7 @@ def draw(sizes):
 
     # gain stage: M1, M4 above it, MP in an n-well to the right of M4, one substrate ring
     m1 = place_row(d, inner, 2.0, sizes["M1"])
-    m4_bottom = m1["strap_top"][1] + 0.4
+    m4_bottom = m1["strap_top"][1] + 2.0
     m4 = place_row(d, inner, m4_bottom, sizes["M4"])
     mp_block = row_width(sizes["MP"]) + 2 * (CLEAR + RING + 0.2)
     ring_inner_right = max(inner + row_width(sizes["M1"]) + CLEAR,
@@ -387,7 +394,8 @@ def draw(sizes):
     d.label("met2", "VSS", gain_right / 2, 0.9)
 
     # D1: M1 drains, M4 sources and MP drains on one met2 band
-    d1 = (m1["top"] + 0.41, m4["bottom"] - 0.38)
+    # the band lies between the two gate frames, so that it overlaps neither RFIN nor VG2B
+    d1 = (m1["strap_top"][1] + 0.3, m4["strap_bottom"][0] - 0.3)
     for i in columns(m1, 1):
         d.column_met2(m1, i, d1[1] - 0.2)
     for i in columns(m4, 0):
@@ -422,9 +430,10 @@ def draw(sizes):
     # feedback resistor beside the gain ring; RFIN reaches its lower head on met2 and met3
     rfb_width, rfb_length, rfb_strips = sizes["RFB"]
     rfb_left = gain_right + 1.2
-    rfb, _, rfb_right = resistor_bank(d, rfb_left, m1["bottom"] - 1.0, rfb_width, rfb_length, rfb_strips)
-    for box in _:
-        d.box("met1", box[0], box[1], box[2], box[3])
+    rfb, rfb_dummies, rfb_right = resistor_bank(d, rfb_left, m1["bottom"] - 1.0, rfb_width, rfb_length, rfb_strips)
+    for box in rfb_dummies:
+        d.box("met1", box[0], 0.2, box[2], box[3])
+        d.stack("met1", "met3", box[0], 0.2, box[2], 1.6)
     head = rfb[0][0]
     route = (m1["outer"][1] - 0.35, m1["bottom"], head[2], m1["top"])
     d.stack("met2", "met3", *route)

@@ -22,7 +22,7 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results at the typical corner
 
-The figures below come from `signoff run signoff/almada_lna.toml` at tt (27 C, 1.8 V), simulated on the schematic with junction areas and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout.
+The figures below come from `signoff run signoff/almada_lna.toml` at tt (27 C, 1.8 V), simulated on the schematic with junction areas and estimated wire loads, before the core was drawn. The benches now simulate the extracted core, and doc/layout.rst gives the rf figures that it reads.
 
 | Figure | Value | Specification | Run |
 |---|---|---|---|
@@ -55,6 +55,12 @@ make test    # the tool and logic tests, then signoff run, as CI runs them
 
 `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner.
 
+```
+make layout  # draw lna_core, check and extract it, print its input wiring, and run rf on the extraction at tt
+```
+
+The layout script needs a Python with the klayout module (PYTHON_EXE, else python3).
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -83,5 +89,6 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 | rtl/ | lna_cal and its wrapper for d_cosim |
 | benches/ | the ngspice decks and command benches that signoff runs, and the comparator's block bench |
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table and the design failure notes |
+| signoff/ | the locked limits, the configuration, the core's analog configuration and the pending list |
+| layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
+| doc/ | the design review table, the design failure notes and the core layout |

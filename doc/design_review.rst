@@ -120,8 +120,8 @@ The table keeps the faults found by reviewing the plan before design, and the ca
    * - 22
      - serious
      - Capacitance-only extraction leaves out M1's gate resistance and the source wiring, which add about 0.6 to F at 85 C.
-     - M1's gates are to be contacted at both ends and the extraction must carry resistance on RFIN, OUT and M1's source.
-     - pending (layout, gate_resistance)
+     - M1's gates are contacted at both ends, and lna_core is extracted with wiring resistance and simulated in every bench (signoff/lna_core.toml, doc/layout.rst). Magic lumps each finger's gate poly at its centre, which puts 6.2 ohm in series with M1's gate, and the noise figure at ss_hot is still over its row.
+     - rf on the extracted core at every corner, layout/wiring.py. pending (almada_lna:spec:nf, almada_lna:spec:s11)
    * - 23
      - serious
      - quiet_mv taken with a coarse step cannot show a growing RF oscillation.

@@ -1,0 +1,205 @@
+Core layout
+===========
+
+lna_core is the drawn part of the IP. It holds the gain stage (lna_gain), the active shunt feedback (lna_fb) and the output buffer (lna_buf). layout/lna_core.py draws it with klayout.db into build/layout/lna_core.gds, and signoff/lna_core.toml checks it as an analog cell: DRC in the kit's KLayout deck and in Magic's full rules, LVS in netgen against spice/lna_core.spice and its three subcircuits, and extraction with wiring resistance. The benches of signoff/almada_lna.toml simulate that extraction in place of the core's schematic.
+
+.. image:: lna_core_layout.png
+   :width: 100%
+
+The picture is written by layout/plot_core.py from the GDS (``make layout-plot``).
+
+Floorplan
+---------
+
+The gain stage sits on the left in one substrate ring. M1 is one row of fingers at the bottom, its source columns running down on met2 into the VSS band that lies over the ring's lower side. The cascode M4 sits above M1, and its sources and M1's drains meet on a met2 band (D1) between the two rows. MP sits to the right of M4 in an n-well of its own inside the same ring, its drains down on the D1 band and its sources on a met2 bar that rises on met3 to the VDD rail. M4's drains rise to the OUT band above the ring, where RL's lower heads land.
+
+Every transistor row has its gates contacted at both ends. Each gate end has two poly contacts on a poly bar, and the two met1 straps above and below the row are joined at both sides into one frame. Source and drain columns reach met2 only at the end that faces their band, so that source and drain strips do not run side by side along the fingers, and the D1 band lies between the two gate frames rather than over them. M1's frame is RFIN, and the RFIN label sits on its left side.
+
+The feedback column and the buffer column stand to the right. Each has its sink (M3, MS) in a substrate ring at the bottom, and its follower (M2, MB) above it in an isolated p-well: a deep n-well with an n-well ring tied to VDD and a p-tap ring tied to the follower's source. The sink drains, the follower sources and the body ring meet on a met2 bus between them, which is FS in the feedback column and RFOUT in the buffer column. The followers' drains rise through the rings to the VDD rail. RFB stands between the gain ring and the feedback column, with RFIN reaching its lower head on met2 and met3 from M1's gate frame and its upper head reaching FS on met3. RB and RBB stand beside their followers. The coupling capacitors CC and CB sit above the VDD rail, with OUT reaching their top plates on met4 and the follower gates reaching their bottom plates on met2.
+
+RL and RFB are unit res_high_po strips of 5.73 um with one dummy strip on each side, whose heads are tied together and to VSS so that LVS drops them.
+
+Sizes
+-----
+
+Every device size is in the table SIZES at the top of layout/lna_core.py, copied from the subcircuits in spice/. A size change in spice/ must be made in that table too, and LVS fails until both agree. The drawing follows the table: ring, band and rail positions are computed from the row widths and heights.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Size in the table
+     - Place
+   * - M1
+     - nfet_01v8
+     - 72 fingers of 5 um, L 0.15 um
+     - gain ring, bottom row
+   * - M4
+     - nfet_01v8
+     - 28 fingers of 5 um, L 0.15 um
+     - gain ring, above M1
+   * - MP
+     - pfet_01v8
+     - 9 fingers of 5 um, L 0.15 um
+     - gain ring, own n-well
+   * - RL
+     - res_high_po_5p73
+     - 2 strips of L 3.2 um in parallel
+     - above the gain ring
+   * - M2
+     - nfet_01v8_lvt
+     - 15 fingers of 5 um, L 0.15 um
+     - feedback column, isolated p-well
+   * - M3
+     - nfet_01v8
+     - 6 fingers of 10 um, L 1 um
+     - feedback column, substrate ring
+   * - RFB
+     - res_high_po_5p73
+     - 1 strip of L 4.6 um
+     - beside the gain ring
+   * - RB
+     - res_high_po_0p35
+     - L 4.2 um
+     - beside M2
+   * - CC
+     - cap_mim_m3_1
+     - 16 by 16 um
+     - above the VDD rail
+   * - MB
+     - nfet_01v8
+     - 20 fingers of 5 um, L 0.15 um
+     - buffer column, isolated p-well
+   * - MS
+     - nfet_01v8
+     - 6 fingers of 10 um, L 2 um
+     - buffer column, substrate ring
+   * - RBB
+     - res_high_po_0p35
+     - L 18 um
+     - between the columns
+   * - CB
+     - cap_mim_m3_1
+     - 16 by 16 um
+     - above the VDD rail
+
+Ports
+-----
+
+Each port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - VDD
+     - met3
+     - VDD rail
+   * - VSS
+     - met2
+     - VSS band under M1, joined to the met3 rail under all three rings
+   * - RFIN
+     - met1
+     - left side of M1's gate frame
+   * - RFOUT
+     - met2
+     - bus between MS and MB
+   * - VG2B
+     - met1
+     - left side of M4's gate frame, which reaches RB on met4
+   * - VBP
+     - met1
+     - left side of MP's gate frame
+   * - VTAIL
+     - met1
+     - M3's gate frame
+   * - VSINK
+     - met1
+     - MS's gate frame
+   * - VBB
+     - met1
+     - lower head of RBB
+
+Extraction and the benches
+--------------------------
+
+lna_core is extracted with wiring resistance (``parasitics = "rc"``). In signoff/almada_lna.toml it is listed as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
+
+The extraction carries M1's gate poly, so the benches no longer add the gate-resistance estimate of the schematic. Note that a run with ``--schematic`` then has no gate resistance at all and reads a lower noise figure than the drawn core.
+
+Magic lumps each finger's gate poly at the finger's centre. For a 5 um finger of L 0.15 um contacted at both ends that is 435 ohm (two halves of 871 ohm in parallel), 3.2 times the distributed value Rsh W / (12 L) of 134 ohm, and each poly contact adds 152 ohm. layout/wiring.py reads Magic's own network and prints the wiring up to the ends of the gate poly apart from the poly itself.
+
+Results
+-------
+
+The figures below come from the runs named beside them, on the layout of this branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - DRC, KLayout deck and Magic's full rules
+     - no violation
+     - ``signoff run signoff/lna_core.toml``
+   * - LVS
+     - 14 devices and 9 ports match
+     - ``signoff run signoff/lna_core.toml``
+   * - Wiring capacitance
+     - 523 fF
+     - ``signoff run signoff/lna_core.toml``
+   * - RFIN wiring to the ends of M1's gate poly
+     - 1.56 ohm
+     - ``python3 layout/wiring.py`` after ``signoff extract``
+   * - M1's gate poly, lumped by Magic
+     - 6.16 ohm
+     - ``python3 layout/wiring.py``
+   * - M1's source wiring
+     - 0.70 ohm
+     - ``python3 layout/wiring.py``
+   * - RFIN plus M1's source wiring
+     - 2.25 ohm
+     - ``python3 layout/wiring.py``
+
+The rf bench on the extracted core is in the table below, one corner at a time with ``signoff sim signoff/almada_lna.toml rf --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain
+     - S11
+     - NF
+     - K
+   * - tt
+     - 10
+     - 12.75 dB
+     - -10.62 dB
+     - 4.78 dB
+     - 9.09
+   * - ss_hot
+     - 11
+     - 12.68 dB
+     - -7.94 dB
+     - 5.66 dB
+     - 7.75
+   * - ff_cold
+     - 4
+     - 13.18 dB
+     - -10.20 dB
+     - 3.68 dB
+     - 9.24
+
+On the schematic, which now has neither wire loads nor gate resistance, the same bench at tt reads 14.27 dB, -16.10 dB and 3.91 dB (``--schematic``). The extracted core reads 1.5 dB less gain and 0.9 dB more noise figure at tt. It has 7.7 ohm in series with M1's gate, where the schematic has none, and 523 fF of wiring capacitance. The core bench of signoff/lna_core.toml reads 13.42 to 13.90 dB over tt, ss_hot and ff_cold.
+
+The extraction is slow to simulate. The rf bench takes 138 s at tt against 10 s on the schematic, and the start-up bench 443 s.
+
+Use
+---
+
+``make layout`` draws the core, runs ``signoff run signoff/lna_core.toml`` (checks, the core bench and the planted fault), extracts the core, prints the wiring resistance, and runs the rf bench on the extraction at tt. ``make test`` draws the core before its sign-off runs.

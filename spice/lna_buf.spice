@@ -12,5 +12,4 @@ XMB VDD G RFOUT RFOUT sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5
 
 * sink, long channel so that its noise current into RFOUT stays low
 XMS RFOUT VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-
 .ends lna_buf

@@ -16,5 +16,4 @@ XM3 FS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=63.4
 
 * feedback resistor, DC-coupled so that it also biases the M1 gate
 XRFB FS IN VSS sky130_fd_pr__res_high_po_5p73 l=4.6
-
 .ends lna_fb

@@ -13,5 +13,4 @@ XMP D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=9 ad=13.05 as=13.05 pd
 * load, two 5.73 um strips in parallel for about 105 ohm
 XRL1 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=3.2
 XRL2 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=3.2
-
 .ends lna_gain

@@ -102,21 +102,16 @@ class Drawing:
         for layer in layers[:-1]:
             self.cuts(CUT_ABOVE[layer], x1, y1, x2, y2)
 
-    def ring(self, x1, y1, x2, y2, width, kind, metal_width=None):
+    def ring(self, x1, y1, x2, y2, width, kind):
         """Substrate or well tap ring as an outer box less an inner box, contacted to met1."""
         def frame(grow, band):
             outer = db.Region(db.Box(um(x1 - grow), um(y1 - grow), um(x2 + grow), um(y2 + grow)))
-            inner = db.Region(db.Box(um(x1 + band + grow * 0), um(y1 + band), um(x2 - band), um(y2 - band)))
+            inner = db.Region(db.Box(um(x1 + band), um(y1 + band), um(x2 - band), um(y2 - band)))
             return outer - inner
-        implant = "psdm" if kind == "p" else "nsdm"
         self.region("tap", frame(0, width))
-        outer = db.Region(db.Box(um(x1 - 0.125), um(y1 - 0.125), um(x2 + 0.125), um(y2 + 0.125)))
-        inner = db.Region(db.Box(um(x1 + width + 0.125), um(y1 + width + 0.125),
-                                 um(x2 - width - 0.125), um(y2 - width - 0.125)))
-        self.region(implant, outer - inner)
+        self.region("psdm" if kind == "p" else "nsdm", frame(0.125, width + 0.125))
         self.region("li", frame(0, width))
-        metal = metal_width or width
-        self.region("met1", frame(0, metal))
+        self.region("met1", frame(0, width))
         # contacts along the four sides, the corners once and 0.15 clear of the ring's ends
         for cut in ("licon", "mcon"):
             self.cuts(cut, x1, y1, x2, y1 + width, (0.15, 0.085))
@@ -272,7 +267,7 @@ def middle(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
 
-def follower_column(d, left, sink, follower, mid_name):
+def follower_column(d, left, sink, follower):
     """A sink in a substrate ring with a follower above it in an isolated p-well, the sink's
     drains and the follower's sources and body meeting on a met2 bus between them."""
     out = {}
@@ -346,7 +341,7 @@ def gate_riser(d, row, y_to):
 
 def resistor_bank(d, x, y, width, length, strips):
     """Active strips with one dummy each side, the dummies' heads tied together on met1.
-    Returns the active strips' heads and the dummies' lower heads."""
+    Returns the active strips' heads, the dummies' lower heads and the bank's right edge."""
     pitch = width + 0.8
     active, dummies = [], []
     right = x + (strips + 2) * pitch - 0.8
@@ -393,8 +388,8 @@ def draw(sizes):
     d.cuts("via2", 0, 0, gain_right, 1.8)
     d.label("met2", "VSS", gain_right / 2, 0.9)
 
-    # D1: M1 drains, M4 sources and MP drains on one met2 band
-    # the band lies between the two gate frames, so that it overlaps neither RFIN nor VG2B
+    # D1: M1 drains, M4 sources and MP drains on one met2 band, which lies between the
+    # two gate frames so that it overlaps neither RFIN nor VG2B
     d1 = (m1["strap_top"][1] + 0.3, m4["strap_bottom"][0] - 0.3)
     for i in columns(m1, 1):
         d.column_met2(m1, i, d1[1] - 0.2)
@@ -412,12 +407,12 @@ def draw(sizes):
     d.cuts("via", mp_ring[0], mp_ring[3] - RING, mp_ring[2], mp_ring[3], (0.1, 0.085))
     d.cuts("via2", mp_ring[0], mp_bar[0], mp_ring[2], mp_bar[1])
 
-    # OUT: M4 drains up to a band above the ring, RL on it, met4 up from its left end
+    # OUT: M4 drains up to a band above the ring, RL on it, met4 up beside the last strip
     out_band = (gain_top + 0.3, gain_top + 1.8)
     for i in columns(m4, 1):
         d.column_met2(m4, i, out_band[0] + 0.2)
     rl_width, rl_length, rl_strips = sizes["RL"]
-    rl, rl_dummies, rl_right = resistor_bank(d, inner, out_band[0] + 0.5, rl_width, rl_length, rl_strips)
+    rl, rl_dummies, _ = resistor_bank(d, inner, out_band[0] + 0.5, rl_width, rl_length, rl_strips)
     for heads in rl:
         box = heads[0]
         d.cuts("via", box[0], max(box[1], out_band[0]), box[2], min(box[3], out_band[1]))
@@ -443,10 +438,10 @@ def draw(sizes):
 
     # feedback and buffer columns
     fb_left = rfb_right + 2.5
-    fb = follower_column(d, fb_left, sizes["M3"], sizes["M2"], "FS")
+    fb = follower_column(d, fb_left, sizes["M3"], sizes["M2"])
     rbb_x = fb["right"] + 3.0
     buf_left = max(rbb_x + 2.5, fb["well"][2] + 6.6 - 0.3)
-    buf = follower_column(d, buf_left, sizes["MS"], sizes["MB"], "RFOUT")
+    buf = follower_column(d, buf_left, sizes["MS"], sizes["MB"])
     right = max(buf["right"], buf_left + sizes["CB"][0] + 0.5)
     d.label("met2", "RFOUT", (buf["ring"][0] + buf["ring"][2]) / 2, sum(buf["mid"]) / 2)
     d.label("met1", "VTAIL", fb["sink"]["outer"][0] + SIDE / 2, sum(fb["sink"]["strap_top"]) / 2)

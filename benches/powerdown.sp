@@ -1,5 +1,4 @@
 almada_lna power-down with ENA low
-.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/benches/board.spice
 

@@ -8,11 +8,10 @@ import argparse
 import os
 import sys
 
-from ngspice_run import (M1, NOISE, at_temperature, calibrate, need, preamble, run_tool,
-                         signoff_folders, simulate, write_sparameters)
+from ngspice_run import (NOISE, at_temperature, calibrate, core_devices, current_sum, need, preamble,
+                         run_tool, signoff_folders, simulate, write_sparameters)
 
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
-BUFFER_SINK = "@m.xdut.xcore.xbuffer.xms.msky130_fd_pr__nfet_01v8"
 BUFFER_FEED = "@m.xdut.xdac.xmpg.msky130_fd_pr__pfet_01v8"
 CURRENT_TOLERANCE = 0.02
 
@@ -33,7 +32,8 @@ xload rfout mix mixer_load noisy=0
 
 .control
 op
-echo "result m1_op $&{m1}[id]"
+{m1_sum}
+echo "result m1_op $&m1_op"
 echo "result ms_vds $&{sink}[vds]"
 echo "result ms_vdsat $&{sink}[vdsat]"
 echo "result bias_feed_vds $&{feed}[vds]"
@@ -107,7 +107,9 @@ def main():
 
     calibration = calibrate(root, work, "rf", options.calibrate_temp)
     code = calibration["code"]
-    fill = dict(preamble=preamble(root), code=code, root=root, m1=M1, sink=BUFFER_SINK,
+    # one finger of the buffer sink stands for all of them
+    fill = dict(preamble=preamble(root), code=code, root=root,
+                m1_sum=current_sum("m1_op", core_devices("RFIN")), sink=core_devices("VSINK")[0],
                 feed=BUFFER_FEED, stack=STACK_FEED, noise=NOISE.format(output="v(mix)"))
 
     held = simulate(work, "held", at_temperature(SMALL_SIGNAL.format(**fill), measure), "rf")

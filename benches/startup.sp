@@ -1,5 +1,4 @@
 almada_lna start-up, calibration and tone gain
-.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/benches/board.spice
 

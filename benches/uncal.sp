@@ -1,5 +1,4 @@
 almada_lna gain at the code that the typical corner settles to
-.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna_analog.spice
 .include $ROOT/benches/board.spice
 .param code=15

@@ -12,8 +12,4 @@ XMB VDD G RFOUT RFOUT sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as
 
 * sink, long channel, overdrive set between its saturation margin and its noise current into RFOUT
 XMS RFOUT VSINK VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 nf=15 ad=10.88 as=10.88 pd=79.35 ps=79.35
-
-* estimated wire loads
-CW1 OUT VSS 10f
-CW2 RFOUT VSS 15f
 .ends lna_buf

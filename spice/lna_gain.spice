@@ -15,8 +15,4 @@ XRL1 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 XRL2 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 XRL3 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 XRL4 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4
-
-* estimated wire loads
-CW1 D1 VSS 10f
-CW2 OUT VSS 15f
 .ends lna_gain

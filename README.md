@@ -60,7 +60,11 @@ make corners # every bench at every corner with the mismatch seeds, and a table 
 make crossings # the once-only runs outside the locked corners (doc/crossings.rst)
 ```
 
-`make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
+```
+make layout  # draw lna_core, check and extract it, print its input wiring, and run rf on the extraction at tt
+```
+
+The layout script needs a Python with the klayout module (PYTHON_EXE, else python3). `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
 
 ## Ports
 
@@ -92,5 +96,6 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 | rtl/ | lna_cal and its wrapper for d_cosim |
 | benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, gate-resistance estimate, mixer load and package (board.spice), and the crossings configuration |
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the design review table, the design failure notes and the crossing runs |
+| signoff/ | the locked limits, the configuration, the core's analog configuration and the pending list |
+| layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
+| doc/ | the design review table, the design failure notes, the crossing runs and the core layout |

@@ -11,10 +11,10 @@ vrf rf_src 0 sin(0 6.325m 2.44g {t_tone} 0 0)
 xinput rf_src rf_pin board_input
 xgate rf_pin rfin gate_resistance
 
-* kick into the input at the start of the quiet window, 25 fC, large enough that a ringing
-* that does not decay reads well above the quiet row and still small-signal at M1's gate
+* kick into the input at the start of the quiet window, 33 fC, large enough that a ringing
+* that does not decay reads well above the quiet row, with the pin's excursion printed beside it
 .param t_quiet=2.0u
-ikick rf_pin 0 pulse(0 0.833m {t_quiet} 10p 10p 20p 1)
+ikick rf_pin 0 pulse(0 1.1m {t_quiet} 10p 10p 20p 1)
 
 xload rfout mix mixer_load
 
@@ -50,6 +50,8 @@ meas tran cal_peak_mw max p_mw from=t_ena_s to=t_done_s
 * first response to the kick, RFOUT peak-to-peak in its first 2 ns
 meas tran kick_pp_v pp v(rfout) from=2.0u to=2.002u
 let kick_mv = kick_pp_v*1e3
+meas tran kick_pin_v pp v(rf_pin) from=2.0u to=2.002u
+let kick_pin_mv = kick_pin_v*1e3
 
 * ringing left 30 to 60 ns after the kick, with the straight-line drift of the held bias removed
 meas tran early_mean_v avg v(rfout) from=2.03u to=2.045u
@@ -78,6 +80,7 @@ echo "gain_db = $&gain_db"
 echo "power_mw = $&power_mw"
 echo "cal_peak_mw = $&cal_peak_mw"
 echo "kick_mv = $&kick_mv"
+echo "kick_pin_mv = $&kick_pin_mv"
 echo "quiet_mv = $&quiet_mv"
 .endc
 .end

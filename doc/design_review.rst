@@ -81,7 +81,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - A fine step over the whole start-up made CI too long.
      - The fine step is forced only in the quiet and tone windows.
-     - startup takes about 19 s of CPU at tt, and the whole of .ci/run took 221 s on 8 cores
+     - startup takes 72 s of CPU at tt on the extracted core, above the 60 s target (pending, startup_cpu)
    * - 15
      - minor
      - The first trials of the search drew too much power with half-scale replicas.
@@ -120,8 +120,8 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 22
      - serious
      - Capacitance-only extraction leaves out M1's gate resistance and the source wiring, which add about 0.6 to F at 85 C.
-     - M1's gates are contacted at both ends, and lna_core is extracted with wiring resistance and simulated in every bench (signoff/lna_core.toml, doc/layout.rst). Magic lumps each finger's gate poly at its centre, which puts 6.2 ohm in series with M1's gate, and the noise figure at ss_hot is still over its row.
-     - rf on the extracted core at every corner, layout/wiring.py. pending (almada_lna:spec:nf, almada_lna:spec:s11)
+     - M1's gates are contacted at both ends. The core's extraction with wiring resistance (signoff/lna_core.toml) gives 1.5 ohm of RFIN wiring and 0.56 ohm of source wiring (layout/wiring.py), and lumps the gate poly at each finger's centre, 3.8 ohm or 3.2 times the distributed value. The benches simulate the capacitance-only extraction with the distributed gate resistance and the RFIN wiring added as an estimate, and the extraction with resistance reads 5.28 dB at ss_hot.
+     - rf on the extracted core at every corner and seed. pending (rc_extraction)
    * - 23
      - serious
      - quiet_mv taken with a coarse step cannot show a growing RF oscillation.
@@ -130,7 +130,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 24
      - serious
      - A code calibrated cold and held while the chip warms can leave the gain below 10 dB.
-     - With the wider M1, the higher k and the quieter buffer, a code found at one end of the range keeps at least 12.6 dB and at most 4.57 dB at the other end. The README states that the held code serves the whole range in both directions.
+     - With the wider M1, the higher k and the quieter buffer, a code found at one end of the range keeps at least 12.2 dB and at most 4.80 dB at the other end on the extracted core. The README states that the held code serves the whole range in both directions.
      - warmed and cooled benches, rows gain_warmed, nf_warmed, gain_cooled and nf_cooled at four corners
    * - 25
      - serious
@@ -201,7 +201,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - moderate
      - The lower RL alone left ss_hot at about 4.46 dB with the gate resistance.
      - The buffer's share fell with the low-threshold MB and the longer, lower-gm MS, and the bleed's with a 0.4 um channel at high overdrive.
-     - rf row nf_seeds. Extracted rf pending (layout)
+     - rf row nf_seeds on the extracted core. pending (rc_extraction)
    * - 39
      - minor
      - The gate-resistance estimate used the total width and left out the loop's weighting.

@@ -33,23 +33,23 @@ Every device size is in the table SIZES at the top of layout/lna_core.py, copied
      - Place
    * - M1
      - nfet_01v8
-     - 72 fingers of 5 um, L 0.15 um
+     - 128 fingers of 5 um, L 0.15 um
      - gain ring, bottom row
    * - M4
      - nfet_01v8
-     - 28 fingers of 5 um, L 0.15 um
+     - 48 fingers of 5 um, L 0.15 um
      - gain ring, above M1
    * - MP
      - pfet_01v8
-     - 9 fingers of 5 um, L 0.15 um
+     - 12 fingers of 8 um, L 0.4 um
      - gain ring, own n-well
    * - RL
      - res_high_po_5p73
-     - 2 strips of L 3.2 um in parallel
+     - 4 strips of L 4.4 um in parallel
      - above the gain ring
    * - M2
      - nfet_01v8_lvt
-     - 15 fingers of 5 um, L 0.15 um
+     - 25 fingers of 5 um, L 0.25 um
      - feedback column, isolated p-well
    * - M3
      - nfet_01v8
@@ -57,7 +57,7 @@ Every device size is in the table SIZES at the top of layout/lna_core.py, copied
      - feedback column, substrate ring
    * - RFB
      - res_high_po_5p73
-     - 1 strip of L 4.6 um
+     - 1 strip of L 4.1 um
      - beside the gain ring
    * - RB
      - res_high_po_0p35
@@ -68,12 +68,12 @@ Every device size is in the table SIZES at the top of layout/lna_core.py, copied
      - 16 by 16 um
      - above the VDD rail
    * - MB
-     - nfet_01v8
-     - 20 fingers of 5 um, L 0.15 um
+     - nfet_01v8_lvt
+     - 30 fingers of 5 um, L 0.15 um
      - buffer column, isolated p-well
    * - MS
      - nfet_01v8
-     - 6 fingers of 10 um, L 2 um
+     - 15 fingers of 5 um, L 1 um
      - buffer column, substrate ring
    * - RBB
      - res_high_po_0p35
@@ -126,16 +126,12 @@ Each port is labelled on metal in the top cell.
 Extraction and the benches
 --------------------------
 
-lna_core is extracted with wiring resistance (``parasitics = "rc"``). In signoff/almada_lna.toml it is listed as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
-
-The extraction carries M1's gate poly, so the benches no longer add the gate-resistance estimate of the schematic. Note that a run with ``--schematic`` then has no gate resistance at all and reads a lower noise figure than the drawn core.
-
-Magic lumps each finger's gate poly at the finger's centre. For a 5 um finger of L 0.15 um contacted at both ends that is 435 ohm (two halves of 871 ohm in parallel), 3.2 times the distributed value Rsh W / (12 L) of 134 ohm, and each poly contact adds 152 ohm. layout/wiring.py reads Magic's own network and prints the wiring up to the ends of the gate poly apart from the poly itself.
+signoff/lna_core.toml extracts the core with wiring resistance (``parasitics = "rc"``) for its own core bench. In signoff/almada_lna.toml lna_core is listed as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. There the extraction is capacitance only (``parasitics = "c"``), for two reasons. With wiring resistance one run of the rf bench takes about six minutes against under a minute, which the six mismatch seeds at five corners cannot afford in CI. And Magic lumps each finger's gate poly at the finger's centre, which for a 5 um finger of L 0.15 um contacted at both ends is 435 ohm, 3.2 times the distributed value Rsh W / (12 L) of 134 ohm, so the extraction overstates M1's gate resistance. The benches therefore add the distributed gate resistance, entered 1.3 times, and the RFIN wiring that layout/wiring.py reads from the extraction with resistance (benches/board.spice). M1's source wiring is not in the capacitance-only extraction. The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
 
 Results
 -------
 
-The figures below come from the runs named beside them, on the layout of this branch.
+The figures below come from the runs named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -147,57 +143,51 @@ The figures below come from the runs named beside them, on the layout of this br
      - no violation
      - ``signoff run signoff/lna_core.toml``
    * - LVS
-     - 14 devices and 9 ports match
+     - 22 devices after merging and 9 ports match
      - ``signoff run signoff/lna_core.toml``
-   * - Wiring capacitance
-     - 523 fF
+   * - Planted fault (no deep n-well under the followers)
+     - caught by LVS
      - ``signoff run signoff/lna_core.toml``
    * - RFIN wiring to the ends of M1's gate poly
-     - 1.56 ohm
-     - ``python3 layout/wiring.py`` after ``signoff extract``
+     - 1.51 ohm
+     - ``python3 layout/wiring.py`` after ``signoff extract signoff/lna_core.toml lna_core``
    * - M1's gate poly, lumped by Magic
-     - 6.16 ohm
+     - 3.80 ohm
      - ``python3 layout/wiring.py``
    * - M1's source wiring
-     - 0.70 ohm
+     - 0.56 ohm
      - ``python3 layout/wiring.py``
    * - RFIN plus M1's source wiring
-     - 2.25 ohm
+     - 2.07 ohm
      - ``python3 layout/wiring.py``
 
-The rf bench on the extracted core is in the table below, one corner at a time with ``signoff sim signoff/almada_lna.toml rf --corner CORNER``.
+The rf bench reads as follows on the three netlists of the core, at the nominal run of each corner (``signoff sim signoff/almada_lna.toml rf``, with ``--schematic`` for the first column). The second column is the extraction that the sign-off configuration simulates, capacitance only with the gate and RFIN wiring estimate. The third is the extraction with wiring resistance, in a copy of the configuration with ``parasitics = "rc"``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Code
-     - Gain
-     - S11
-     - NF
-     - K
-   * - tt
-     - 10
-     - 12.75 dB
-     - -10.62 dB
-     - 4.78 dB
-     - 9.09
-   * - ss_hot
-     - 11
-     - 12.68 dB
-     - -7.94 dB
-     - 5.66 dB
-     - 7.75
-   * - ff_cold
-     - 4
-     - 13.18 dB
-     - -10.20 dB
-     - 3.68 dB
-     - 9.24
+   * - Figure at tt
+     - Schematic
+     - Extracted, capacitance
+     - Extracted, resistance
+   * - Gain
+     - 15.10 dB
+     - 14.43 dB
+     - 13.44 dB
+   * - S11
+     - -13.4 dB
+     - -12.0 dB
+     - -10.5 dB
+   * - Noise figure
+     - 3.48 dB
+     - 3.67 dB
+     - 4.30 dB
+   * - M1's current
+     - 8.51 mA
+     - 8.51 mA
+     - 7.94 mA
 
-On the schematic, which now has neither wire loads nor gate resistance, the same bench at tt reads 14.27 dB, -16.10 dB and 3.91 dB (``--schematic``). The extracted core reads 1.5 dB less gain and 0.9 dB more noise figure at tt. It has 7.7 ohm in series with M1's gate, where the schematic has none, and 523 fF of wiring capacitance. The core bench of signoff/lna_core.toml reads 13.42 to 13.90 dB over tt, ss_hot and ff_cold.
-
-The extraction is slow to simulate. The rf bench takes 138 s at tt against 10 s on the schematic, and the start-up bench 443 s.
+At ss_hot the extraction with resistance reads 13.18 dB of gain, -8.10 dB of S11 and 5.28 dB of noise figure, against 14.20 dB, -9.45 dB and 4.53 dB for the capacitance-only extraction. The difference comes from three sources. Magic lumps the gate poly at each finger's centre, which puts 3.8 ohm in series with M1's gate where the distributed value is 1.05 ohm. M1's source wiring of 0.56 ohm degenerates M1 outside the calibration loop, since the replicas are not drawn with the core, and M1's current falls by 7% at the same code. The wiring of OUT and the feedback path adds the rest. The capacitance-only figures leave out the source wiring, and the figures with resistance overstate the gate, so the drawn core lies between them. The signoff/pending key rc_extraction keeps this open.
 
 Use
 ---

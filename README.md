@@ -22,28 +22,28 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-The figures below come from `signoff sim signoff/almada_lna.toml` runs of the benches named, on the schematic with junction areas, estimated wire loads and an estimate of M1's gate resistance. The core is not drawn yet, so no figure comes from an extracted layout. The worst corner is the worst over the five corners of the locked limits, and for the rows marked with seeds also over six mismatch seeds at each corner.
+The figures below come from `signoff sim signoff/almada_lna.toml` runs of the benches named. They simulate the drawn core (lna_core) as extracted by Magic with capacitance only, with M1's distributed gate resistance and the RFIN wiring added as an estimate (benches/board.spice), and every other block on the schematic with junction areas. The worst figure is the worst over the five corners of the locked limits, and for the rows marked with seeds also over six mismatch seeds at each corner.
 
 | Figure | tt | Worst, where | Specification | Bench |
 |---|---|---|---|---|
-| Calibrated tone gain, RFIN to mixer input | 14.93 dB | 14.48 dB, ff_cold seed 4 | at least 10 dB | startup |
-| Small-signal gain at the held code | 15.00 dB | 14.56 dB, ff_cold seed 4 | at least 10 dB | rf, seeds |
-| S11, worst from 2.40 to 2.48 GHz | -13.6 dB | -11.4 dB, ss_hot seed 2 | -8 dB or better | rf, seeds |
-| Noise figure at 2.44 GHz | 3.48 dB | 4.29 dB, ss_hot seed 5 | at most 5 dB, 4 dB at tt (stretch) | rf, seeds |
-| Least Rollett K, 0.1 to 20 GHz | 11.6 | 9.5, ss_cold | above 1 | rf |
-| Largest abs(Delta), 0.1 to 20 GHz | 0.35 | 0.39, ss_hot | below 1 | rf |
-| Least K with the package | 12.5 | 11.1, ff_cold | above 1 | package |
-| Gain change with the package | 0.31 dB | 0.33 dB, ff_cold | at most 0.5 dB | package |
-| Gain change for a 40 mV supply step, code held | 0.15 dB | 0.25 dB, ss_cold | at most 0.3 dB | rf |
+| Calibrated tone gain, RFIN to mixer input | 14.34 dB | 13.65 dB, ss_hot seed 2 | at least 10 dB | startup, seeds |
+| Small-signal gain at the held code | 14.43 dB | 13.80 dB, ss_hot seed 2 | at least 10 dB | rf, seeds |
+| S11, worst from 2.40 to 2.48 GHz | -12.0 dB | -8.86 dB, ss_hot seed 4 | -8 dB or better | rf, seeds |
+| Noise figure at 2.44 GHz | 3.67 dB | 4.67 dB, ss_hot seed 2 | at most 5 dB, 4 dB at tt (stretch) | rf, seeds |
+| Least Rollett K, 0.1 to 20 GHz | 13.2 | 11.0, ss_cold | above 1 | rf |
+| Largest abs(Delta), 0.1 to 20 GHz | 0.47 | 0.51, ss_hot | below 1 | rf |
+| Least K with the package | 17.6 | 14.1, ff_cold | above 1 | package |
+| Gain change with the package | 0.37 dB | 0.38 dB, ff_cold | at most 0.5 dB | package |
+| Gain change for a 40 mV supply step, code held | 0.15 dB | 0.26 dB, ss_cold | at most 0.3 dB | rf |
 | Calibration time after ENA | 1501 ns | 1501 ns | at most 2000 ns | startup |
 | Power with the code held | 22.2 mW | | at most 24 mW at tt | startup |
-| Peak power while calibrating | 32.6 mW | 43.6 mW, tt seed | under 30 mW at tt (design target) | startup |
-| RFOUT after the quiet kick, first 2 ns | 55.1 mV | 54.6 mV, ss_hot | at least 50 mV | startup |
-| RFOUT peak-to-peak 30 to 60 ns after the kick | 0.03 mV | 0.06 mV, ff_cold | at most 10 mV | startup |
-| IIP3, two tones at 2.44 and 2.46 GHz | -0.8 dBm | | -8 dBm or better (stretch) | iip3 |
-| Held code | 15 | 9 to 23 | between 1 and 30 | startup, seeds |
+| Peak power while calibrating | 32.6 mW | 42.1 mW, tt seed | under 30 mW at tt (design target) | startup |
+| RFOUT after the quiet kick, first 2 ns | 62.1 mV | 59.5 mV, ss_cold | at least 50 mV | startup |
+| RFOUT peak-to-peak 30 to 60 ns after the kick | 0.04 mV | 0.07 mV, ff_cold | at most 10 mV | startup |
+| IIP3, two tones at 2.44 and 2.46 GHz | -1.8 dBm | | -8 dBm or better (stretch) | iip3 |
+| Held code | 15 | 7 to 23 | between 1 and 30 | startup, seeds |
 
-Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 14.48 and 15.38 dB, 0.45 dB either side of its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 13.46 to 16.30 dB over the same corners (the uncal bench). The start-up run takes about 20 s of CPU on one thread at tt.
+Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.65 and 14.62 dB, 0.70 dB below and 0.28 dB above its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 12.65 to 15.82 dB over the same corners (the uncal bench). The start-up run takes 72 s of CPU (42 s of wall time) at tt, above its 60 s target, which signoff/pending lists. The same benches on the schematic alone, before the core was drawn, read 15.0 dB of gain, -13.6 dB of S11 and 3.48 dB of noise figure at tt, and 4.29 dB of noise figure at ss_hot on the worst seed. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
 
 ## Sign-off
 
@@ -86,7 +86,7 @@ The IP operates from -40 to 85 C. The held code serves a temperature change acro
 
 After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
 
-The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps at least 12.6 dB of gain and at most 4.57 dB of noise figure (ff_cold), and a code found at 85 C and held at -40 C keeps at least 15.2 dB and at most 2.90 dB (the warmed and cooled benches at four corners). ENA therefore need not be cycled after a temperature change inside the range.
+The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps at least 12.2 dB of gain and at most 4.80 dB of noise figure (ff_cold), and a code found at 85 C and held at -40 C keeps at least 14.3 dB and at most 3.16 dB (the warmed and cooled benches at four corners, on the extracted core). ENA therefore need not be cycled after a temperature change inside the range.
 
 ## Files
 

@@ -87,3 +87,23 @@ Package stability with a shared ground bond
 -------------------------------------------
 
 The first package bench returned the mixer load and the second S-parameter port to the board's ground. The 0.25 nH VSS bond then carried both the input and the output returns, S12 reached 0.26 near 12.6 GHz and K fell to 0.43, whatever the decoupling. The mixer is on the integrator's die, so its load and port 2 now return to the IP's VSS, and K with the package is above 11 at every corner.
+
+Search at the top of the DAC at ff_hot_low
+------------------------------------------
+
+At the crossing ff_hot_low (ff, 1.71 V, 85 C) the search ran to code 31 on the schematic and the gain settled 1.4 dB under typical. The fast devices' output conductance at 85 C lowers the cascode's output resistance to about 770 ohm at code 20, so the stage cannot reach k = 8 there, and the replicas read the same loss. A bleed of 64 and then 80 IDAC, to raise the load's DC level, and a cascode at 0.25 um were tried. Neither moved the code from 31, and the 0.25 um cascode raised the noise figure at ss_hot to 4.45 dB, so all were withdrawn. The case is recorded in doc/crossings.rst and listed in signoff/pending.
+
+Resized core failed DRC
+-----------------------
+
+After the layout table took the new sizes, DRC found met2 and met3 spacing errors between the RFIN route to RFB's lower head and RFB's upper head. The shorter RFB brought its upper head down beside M1's gate frame, 0.16 um from the RFIN route. The route now stops 0.45 um short of the upper head.
+
+Extraction with wiring resistance in the benches
+------------------------------------------------
+
+With lna_core extracted with wiring resistance, one rf run took about six minutes and the start-up run several times longer, which the mismatch seeds at five corners cannot afford in CI. That extraction also lumps each finger's gate poly at its centre, 3.2 times the distributed resistance, and read 5.28 dB of noise figure at ss_hot. The sign-off configuration now simulates the capacitance-only extraction with the distributed gate resistance and the RFIN wiring as an estimate, and the extraction with resistance is kept in signoff/lna_core.toml and doc/layout.rst. The difference stays open in signoff/pending.
+
+Quiet kick too small on the extracted core
+------------------------------------------
+
+The 25 fC kick gave 45.3 mV at RFOUT at ss_hot on the extracted core, under the 50 mV that the quiet row needs, because the wiring capacitance at the input and the output lowers the first response. The kick is now 33 fC, which gives 59.5 to 63.9 mV over the corners with 21 to 22 mV peak-to-peak at the pin.

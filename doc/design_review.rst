@@ -81,7 +81,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - A fine step over the whole start-up made CI too long.
      - The fine step is forced only in the quiet and tone windows.
-     - startup takes 72 s of CPU at tt on the extracted core, above the 60 s target (pending, startup_cpu)
+     - startup takes 72 s of CPU at tt on the extracted core, above the 60 s target (pending, startup_cpu). A fresh clone's .ci/run took 8.0 minutes on 8 cores (52 minutes of CPU)
    * - 15
      - minor
      - The first trials of the search drew too much power with half-scale replicas.

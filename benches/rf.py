@@ -8,8 +8,8 @@ import argparse
 import os
 import sys
 
-from ngspice_run import (NOISE, at_temperature, calibrate, core_devices, current_sum, need, preamble,
-                         run_tool, signoff_folders, simulate, write_sparameters)
+from ngspice_run import (NOISE, at_temperature, calibrate, core_devices, current_sum, held, need,
+                         preamble, run_tool, signoff_folders, simulate, write_sparameters)
 
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
 BUFFER_FEED = "@m.xdut.xdac.xmpg.msky130_fd_pr__pfet_01v8"
@@ -21,9 +21,7 @@ SUPPLY_RANGE = (1.71, 1.89)
 
 SMALL_SIGNAL = """almada_lna rf bench, held code
 {preamble}
-.param code={code}
-.include {root}/benches/held.spice
-
+{held}
 * noiseless source and mixer load, so that the noise is the IP's own
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input noisy=0
@@ -48,9 +46,7 @@ echo "result gain $&gain"
 
 HEADROOM = """almada_lna rf bench, stack feed at the highest trial code
 {preamble}
-.param code={code}
-.include {root}/benches/held.spice
-vrf rf_src 0 0
+{held}vrf rf_src 0 0
 xinput rf_src rf_pin board_input
 xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
@@ -65,9 +61,7 @@ echo "result feed_vdsat $&{stack}[vdsat]"
 
 SUPPLY = """almada_lna rf bench, gain after a supply step with the code held
 {preamble}
-.param code={code}
-.include {root}/benches/held.spice
-vrf rf_src 0 dc 0 ac 1
+{held}vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input
 xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
@@ -108,13 +102,13 @@ def main():
     calibration = calibrate(root, work, "rf", options.calibrate_temp)
     code = calibration["code"]
     # one finger of the buffer sink stands for all of them
-    fill = dict(preamble=preamble(root), code=code, root=root,
+    fill = dict(preamble=preamble(root), held=held(root, code, "rf"),
                 m1_sum=current_sum("m1_op", core_devices("RFIN")), sink=core_devices("VSINK")[0],
                 feed=BUFFER_FEED, stack=STACK_FEED, noise=NOISE.format(output="v(mix)"))
 
-    held = simulate(work, "held", at_temperature(SMALL_SIGNAL.format(**fill), measure), "rf")
-    m1_op, gain = need(held, "rf", "m1_op", "gain")
-    need(held, "rf", "ms_vds", "ms_vdsat", "bias_feed_vds", "bias_feed_vdsat")
+    small = simulate(work, "held", at_temperature(SMALL_SIGNAL.format(**fill), measure), "rf")
+    m1_op, gain = need(small, "rf", "m1_op", "gain")
+    need(small, "rf", "ms_vds", "ms_vdsat", "bias_feed_vds", "bias_feed_vdsat")
     write_sparameters(root, work, "rf", code, temperature=measure)
 
     print(f"code = {code}")
@@ -128,9 +122,9 @@ def main():
 
     if not drift:
         # bias margins, the stack feed at the highest code that the search tried
-        print(f"buffer_sink_margin_mv = {margin_mv(held, 'ms'):.1f}")
-        print(f"buffer_feed_margin_mv = {margin_mv(held, 'bias_feed'):.1f}")
-        highest = dict(fill, code=calibration["highest_trial"])
+        print(f"buffer_sink_margin_mv = {margin_mv(small, 'ms'):.1f}")
+        print(f"buffer_feed_margin_mv = {margin_mv(small, 'bias_feed'):.1f}")
+        highest = dict(fill, held=held(root, calibration["highest_trial"], "rf"))
         stack = simulate(work, "headroom", HEADROOM.format(**highest), "rf")
         need(stack, "rf", "feed_vds", "feed_vdsat")
         print(f"highest_trial = {calibration['highest_trial']}")

@@ -17,5 +17,5 @@ XM2 VDD G FS FS sky130_fd_pr__nfet_01v8_lvt w=125 l=0.25 nf=25 ad=18.13 as=18.13
 XM3 FS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 
 * feedback resistor, DC-coupled so that it also biases the M1 gate
-XRFB FS IN VSS sky130_fd_pr__res_high_po_5p73 l=4.1
+XRFB FS IN VSS sky130_fd_pr__res_high_po_5p73 l=4.1 $ sets the input resistance near 50 ohm with k = 8
 .ends lna_fb

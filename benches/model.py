@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Sweeps the code on the transistors, writes the real-number model's table, calibrates the
+model against it and compares its calibrated gain with the transistors'."""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from ngspice_run import calibrate, held, need, preamble, signoff_folders, simulate
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+from iip3 import amplitude, read_transient, uniform_step, window  # noqa: E402
+
+CODES = 32
+FREQUENCY = 2.44e9
+BOLTZMANN = 1.380649e-23
+
+# Each two-tone run costs about 18 s of CPU, so the cubic term is simulated at every fourth
+# code and at code 31 and interpolated linearly between them.
+CUBIC_CODES = list(range(0, CODES, 4)) + [CODES - 1]
+TONES = (2.44e9, 2.46e9)
+TONE_DBM = -20.0
+TONE_VOLTS = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5
+TONE_WINDOW = (40e-9, 90e-9)
+
+TABLE = "lna_model_table.txt"
+
+SWEEP = """almada_lna model bench, code sweep
+{preamble}
+{held}
+* noiseless board source and mixer load, so that the noise is the IP's own
+vrf rf_src 0 dc 0 ac 1
+xinput rf_src rf_pin board_input noisy=0
+xgate rf_pin rfin gate_resistance
+xload rfout mix mixer_load noisy=0
+
+.control
+{steps}
+.endc
+.end
+"""
+
+# One code: gain and noise with the sensor off, then the replica outputs and reference
+# plates in the settle and the compare phase. The noise analysis leaves its spectrum as the
+# current plot, whose name does not follow the code.
+STEP = """alterparam code={code}
+reset
+alter @vsense[dc] = 0
+alter @vstep[dc] = 0
+ac lin 1 {frequency} {frequency}
+let gain = abs(v(mix)/v(rf_pin))
+let pin = abs(v(rf_pin)/v(rf_src))
+echo "result gain_{code} $&gain"
+echo "result pin_{code} $&pin"
+noise v(mix) vrf lin 1 {frequency} {frequency}
+let density = inoise_spectrum
+echo "result inoise_{code} $&density"
+alter @vsense[dc] = {vdd}
+op
+let settle = v(xdut.va) - v(xdut.vb) + v(xdut.ra) - v(xdut.rb)
+echo "result settle_{code} $&settle"
+alter @vstep[dc] = {vdd}
+op
+let compare = v(xdut.va) - v(xdut.vb) + v(xdut.ra) - v(xdut.rb)
+echo "result compare_{code} $&compare"
+"""
+
+TWO_TONE = """almada_lna model bench, two tones at code {code}
+{preamble}
+{held}
+vtone1 rf_src mid sin(0 {tone} {f1} 0 0 0)
+vtone2 mid 0 sin(0 {tone} {f2} 0 0 0)
+xinput rf_src rf_pin board_input
+xgate rf_pin rfin gate_resistance
+xload rfout mix mixer_load
+
+* the default tolerance leaves a numerical floor near the third-order products
+.options reltol=1e-4
+
+.control
+save v(mix) v(rf_pin)
+tran 5p {stop} 0 2n
+linearize v(mix) v(rf_pin)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(mix) v(rf_pin)
+.endc
+.end
+"""
+
+MODEL_BENCH = "benches/model_cal.sv"
+
+
+def sweep(root, work, vdd):
+    """Gain, pin ratio, source-referred noise and comparator margin at every code."""
+    steps = "\n".join(STEP.format(code=code, frequency=f"{FREQUENCY:g}", vdd=f"{vdd:g}")
+                      for code in range(CODES))
+    deck = SWEEP.format(preamble=preamble(root), held=held(root, 0, "model"),
+                        steps=steps)
+    results = simulate(work, "sweep", deck, "model")
+    rows = []
+    for code in range(CODES):
+        gain, pin, inoise, settle, compare = need(
+            results, "model", f"gain_{code}", f"pin_{code}", f"inoise_{code}",
+            f"settle_{code}", f"compare_{code}")
+        rows.append(dict(gain=gain, pin=pin, inoise=inoise, margin=(compare - settle) * 1e3))
+    return rows
+
+
+def cubic(root, work, code):
+    """The cubic coefficient referred to the RFIN pin from a two-tone run at a held code.
+    For y = a1 x + a3 x^3 the 2f1-f2 product is 3/4 a3 A1^2 A2, so
+    abs(a3) = 4/3 a1 (IM3 / fundamental) / (A1 A2). The two tones cannot give the sign, which
+    is taken as compressive."""
+    name = f"twotone_{code}"
+    deck = TWO_TONE.format(code=code, preamble=preamble(root), held=held(root, code, "model"),
+                           tone=f"{TONE_VOLTS:.6g}", f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}",
+                           stop=f"{TONE_WINDOW[1]:g}", name=name)
+    simulate(work, name, deck, "model")
+    time, output, pin = read_transient(os.path.join(work, name + ".txt"))
+    step = uniform_step(time)
+    span = window(time, step, *TONE_WINDOW, TONES)
+    f1, f2 = TONES
+    fundamental = [amplitude(output[span], step, f) for f in TONES]
+    products = [amplitude(output[span], step, f) for f in (2 * f1 - f2, 2 * f2 - f1)]
+    drive = [amplitude(pin[span], step, f) for f in TONES]
+    a1 = fundamental[0] / drive[0]
+    # the larger of the two products, as the IIP3 tool takes the lower intercept
+    ratio = max(products[0] / fundamental[0], products[1] / fundamental[1])
+    return -4 / 3 * a1 * ratio / (drive[0] * drive[1])
+
+
+def write_table(path, rows):
+    with open(path, "w") as handle:
+        handle.write("code a1 a3_per_v2 noise_v_per_rthz margin_mv\n")
+        for code, row in enumerate(rows):
+            handle.write(f"{code} {row['gain']:.6e} {row['a3']:.6e} {row['noise']:.6e} "
+                         f"{row['margin']:.6e}\n")
+
+
+def model_calibration(root, work):
+    """Runs lna_cal against the model in Icarus and returns the code and gain that it settles to."""
+    binary = os.path.join(work, "model_cal.vvp")
+    sources = [os.path.join(root, path) for path in
+               (MODEL_BENCH, "model/lna_model.sv", "rtl/lna_cal.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        sys.exit("model: iverilog failed\n" + build.stdout + build.stderr)
+    run = subprocess.run(["vvp", "-n", binary], cwd=work,
+                         capture_output=True, text=True)
+    with open(os.path.join(work, "model_cal.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    found = dict(re.findall(r"^result (\w+) (\S+)$", run.stdout, re.M))
+    if run.returncode != 0 or "code" not in found or "gain_db" not in found:
+        sys.exit("model: the model's calibration gave no code and gain, see model_cal.log")
+    return int(found["code"]), float(found["gain_db"])
+
+
+def main():
+    root, work = signoff_folders("model")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    calibration = calibrate(root, work, "model")
+    rows = sweep(root, work, vdd)
+
+    # cubic term, interpolated between the simulated codes
+    simulated = [cubic(root, work, code) for code in CUBIC_CODES]
+    for code, row in enumerate(rows):
+        row["a3"] = float(np.interp(code, CUBIC_CODES, simulated))
+        row["noise"] = row["inoise"] * row["pin"]
+    write_table(os.path.join(work, TABLE), rows)
+
+    model_code, model_gain_db = model_calibration(root, work)
+
+    code = calibration["code"]
+    gain_db = 20 * math.log10(rows[code]["gain"])
+    decisions = [row["margin"] > 0 for row in rows]
+    changes = sum(1 for low, high in zip(decisions, decisions[1:]) if low != high)
+    above = rows[min(code + 1, CODES - 1)]["gain"]
+    a1, a3 = rows[code]["gain"], rows[code]["a3"]
+
+    # intercept amplitude at the pin, referred back to the 50 ohm source's available power
+    source_ip3 = math.sqrt(4 / 3 * abs(a1 / a3)) / rows[code]["pin"]
+    iip3_dbm = 10 * math.log10(source_ip3 ** 2 / (8 * 50)) + 30
+    noise_figure = 1 + rows[code]["inoise"] ** 2 / (4 * BOLTZMANN * 290 * 50)
+
+    print(f"code = {code}")
+    print(f"model_code = {model_code}")
+    print(f"gain_db = {gain_db:.3f}")
+    print(f"model_gain_db = {model_gain_db:.3f}")
+    print(f"gain_err_db = {abs(model_gain_db - gain_db):.3f}")
+    print(f"decision_changes = {changes}")
+    print(f"lsb_db = {20 * math.log10(above / a1):.3f}")
+    print(f"nf_db = {10 * math.log10(noise_figure):.3f}")
+    print(f"iip3_dbm = {iip3_dbm:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -78,3 +78,9 @@ layout: $(CORE_GDS) $(COSIM_LIB)
 # the picture in doc/, redrawn by hand after a layout change
 layout-plot: $(CORE_GDS)
 	$(PYTHON) layout/plot_core.py
+
+# lna_cal through the kit's stock OpenROAD flow, timed at slow and fast (doc/flow.rst)
+.PHONY: flow
+
+flow: check-kit
+	signoff sim $(CONFIG) flow --corner tt

@@ -44,7 +44,8 @@ module lna_model #(
         int     row;
         int     fields;
         int     index;
-        string  header;
+        // Icarus 12 reads a line with $fgets only into a vector, not a string
+        logic [8*256-1:0] header;
         seed = SEED;
         file = $fopen(TABLE, "r");
         if (file == 0)

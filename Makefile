@@ -6,7 +6,7 @@ BENCHES = startup rf uncal iip3 comp package warmed cooled
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim typ cal corners crossings tools-test test clean check-kit check-corner
+.PHONY: all cosim typ cal corners crossings logic tools-test test clean check-kit check-corner
 
 all: cosim
 
@@ -44,6 +44,10 @@ cal: check-kit check-corner $(COSIM_LIB)
 corners: check-kit $(COSIM_LIB)
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/corners
 	python3 tools/corner_table.py build/corners/spec/values.csv --run "make corners, signoff sim of $(BENCHES)"
+
+# lna_cal around the real-number model in Verilator, and its reset test in Icarus
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 tools-test: $(COSIM_LIB)
 	python3 -m pytest -q tests

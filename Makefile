@@ -49,6 +49,13 @@ corners: check-kit $(COSIM_LIB)
 logic:
 	signoff sim $(CONFIG) logic --corner tt
 
+# the real-number model, linted and compiled, then its bench at one corner
+model: check-kit check-corner $(COSIM_LIB)
+	verilator --lint-only model/lna_model.sv rtl/lna_cal.sv --top-module lna_model
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/lna_model.vvp model/lna_model.sv rtl/lna_cal.sv
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 tools-test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 

@@ -4,6 +4,8 @@ CONFIG = signoff/almada_lna.toml
 CORNERS = tt ss_hot ss_hot_rlow ff_cold ss_cold
 BENCHES = startup rf uncal iip3 comp package warmed cooled
 CORNER ?= tt
+comma := ,
+space := $(empty) $(empty)
 JOBS ?= $(shell nproc)
 
 .PHONY: all cosim typ cal corners crossings logic tools-test test clean check-kit check-corner
@@ -55,6 +57,13 @@ model: check-kit check-corner $(COSIM_LIB)
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/lna_model.vvp model/lna_model.sv rtl/lna_cal.sv
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the datasheet's runs, its pictures in doc/ and its figures of merit
+datasheet: check-kit $(COSIM_LIB) $(CORE_GDS)
+	signoff sim benches/datasheet.toml frequency iip3 --corner tt -j 2 --out build/datasheet
+	signoff sim benches/datasheet.toml hand --corner tt --schematic --out build/datasheet_hand
+	signoff sim benches/datasheet.toml model --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out build/datasheet_model
+	python3 doc/figures.py build/datasheet/spec build/datasheet_model/spec
 
 tools-test: $(COSIM_LIB)
 	python3 -m pytest -q tests

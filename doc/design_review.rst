@@ -16,7 +16,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - serious
      - The needed bias spans about 3:1 from ff_cold to ss_hot_rlow, so a linear 5-bit DAC either misses a corner or puts more than 0.5 dB in one LSB.
      - M1 in moderate inversion, B of 15 units, one LSB budgeted. Codes settle from 4 (ff_cold) to 19 (ss_hot_rlow).
-     - startup and rf print the code at every corner. The model bench's code sweep is pending (model)
+     - startup and rf print the code at every corner. The model bench sweeps the code at every corner and prints the gain step of one code at the calibrated code (lsb_db)
    * - 2
      - serious
      - M1's gate bias came from the follower and its copy outside the loop, so M1 and the replicas ran at different currents.
@@ -56,7 +56,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - At high codes and ss_hot the cascode output left saturation and the search could turn non-monotonic.
      - VCAS is VG2B, which follows IDAC.
-     - startup trial codes at every corner. The code sweep is pending (model)
+     - model bench row decision_changes: one sign change of the sensor decision over the 32 codes at every corner
    * - 10
      - minor
      - Taps one unit either side gave a reference step of k*dV/2, a target 6 dB low.
@@ -66,12 +66,12 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - With ENA low several nodes floated.
      - Every bias node is pulled to its off rail, IREF is shunted, RFIN and RFOUT are clamped.
-     - power-down run at ff and 85 C is pending (crossings)
+     - power-down run at ff, 1.89 V and 85 C (doc/crossings.rst)
    * - 12
      - minor
      - An ENA glitch or a stopped clock left lna_cal out of step with the analog.
      - ENA low clears lna_cal asynchronously and its release passes a two-flip-flop synchroniser.
-     - tests/test_lna_cal.py (60 ns glitch restarts, ENA low with no clock clears)
+     - tests/test_lna_cal.py (60 ns glitch restarts, ENA low with no clock clears), and the logic bench row logic_bench (a glitch and a reset in each half period of a search, ENA low with the clock stopped)
    * - 13
      - minor
      - ngspice's S-parameter ports are DC-coupled and pulled the bias.
@@ -106,17 +106,17 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - Code 0 at 0.9 times the ff_cold need contradicted a two-code margin.
      - The check is a settled code between 1 and 30.
-     - startup and rf codes. The code sweep is pending (model)
+     - startup and rf codes, and the model bench's code sweep at every corner
    * - 20
      - minor
      - With a series DC block the follower source floated in power-down.
      - Clamps on RFIN and RFOUT driven from ENA low.
-     - power-down run is pending (crossings)
+     - power-down run at ff, 1.89 V and 85 C (doc/crossings.rst)
    * - 21
      - minor
      - Charge injection stored when the gates leave the centre during auto-zero.
      - Break before make: AZ falls 50 ns before STEP moves the gates and plates.
-     - tests/test_lna_cal.py checks the phase order. Benches/comp.sp
+     - tests/test_lna_cal.py and the logic bench check the phase order. Benches/comp.sp
    * - 22
      - serious
      - Capacitance-only extraction leaves out M1's gate resistance and the source wiring, which add about 0.6 to F at 85 C.

@@ -22,28 +22,7 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-The figures below come from `signoff sim signoff/almada_lna.toml` runs of the benches named. They simulate the drawn core (lna_core) as extracted by Magic with capacitance only, with M1's distributed gate resistance and the RFIN wiring added as an estimate (benches/board.spice), and every other block on the schematic with junction areas. The worst figure is the worst over the five corners of the locked limits, and for the rows marked with seeds also over six mismatch seeds at each corner.
-
-| Figure | tt | Worst, where | Specification | Bench |
-|---|---|---|---|---|
-| Calibrated tone gain, RFIN to mixer input | 14.34 dB | 13.65 dB, ss_hot seed 2 | at least 10 dB | startup, seeds |
-| Small-signal gain at the held code | 14.43 dB | 13.80 dB, ss_hot seed 2 | at least 10 dB | rf, seeds |
-| S11, worst from 2.40 to 2.48 GHz | -12.0 dB | -8.86 dB, ss_hot seed 4 | -8 dB or better | rf, seeds |
-| Noise figure at 2.44 GHz | 3.67 dB | 4.67 dB, ss_hot seed 2 | at most 5 dB, 4 dB at tt (stretch) | rf, seeds |
-| Least Rollett K, 0.1 to 20 GHz | 13.2 | 11.0, ss_cold | above 1 | rf |
-| Largest abs(Delta), 0.1 to 20 GHz | 0.47 | 0.51, ss_hot | below 1 | rf |
-| Least K with the package | 17.6 | 14.1, ff_cold | above 1 | package |
-| Gain change with the package | 0.37 dB | 0.38 dB, ff_cold | at most 0.5 dB | package |
-| Gain change for a 40 mV supply step, code held | 0.15 dB | 0.26 dB, ss_cold | at most 0.3 dB | rf |
-| Calibration time after ENA | 1501 ns | 1501 ns | at most 2000 ns | startup |
-| Power with the code held | 22.2 mW | | at most 24 mW at tt | startup |
-| Peak power while calibrating | 32.6 mW | 42.1 mW, tt seed | under 30 mW at tt (design target) | startup |
-| RFOUT after the quiet kick, first 2 ns | 62.1 mV | 59.5 mV, ss_cold | at least 50 mV | startup |
-| RFOUT peak-to-peak 30 to 60 ns after the kick | 0.04 mV | 0.07 mV, ff_cold | at most 10 mV | startup |
-| IIP3, two tones at 2.44 and 2.46 GHz | -1.8 dBm | | -8 dBm or better (stretch) | iip3 |
-| Held code | 15 | 7 to 23 | between 1 and 30 | startup, seeds |
-
-Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.65 and 14.62 dB, 0.70 dB below and 0.28 dB above its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 12.65 to 15.82 dB over the same corners (the uncal bench). The start-up run takes 72 s of CPU (42 s of wall time) at tt, above its 60 s target, which signoff/pending lists. The same benches on the schematic alone, before the core was drawn, read 15.0 dB of gain, -13.6 dB of S11 and 3.48 dB of noise figure at tt, and 4.29 dB of noise figure at ss_hot on the worst seed. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
+doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch seeds, each with the run that made it, together with the frequency curves, the hand prediction of gain and input match, and the real-number model. In short, the extracted core calibrates to 14.34 dB of tone gain at tt and to between 13.65 and 14.62 dB over five corners and six seeds, with a noise figure of 3.67 dB at tt and 4.67 dB at worst, and S11 of -12.0 dB at tt and -8.86 dB at worst. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
 
 ## Sign-off
 
@@ -51,13 +30,17 @@ Over the five corners with six mismatch seeds each, the calibrated tone gain lie
 
 ## Use
 
-The tools needed are ngspice 45 with d_cosim, Verilator, GNU make, Python 3 with NumPy and pytest, the sky130A process kit under PDK_ROOT, and signoff.
+The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout, GNU make, Python 3 with NumPy and pytest (and matplotlib for the datasheet's pictures), the sky130A process kit under PDK_ROOT, and signoff.
 
 ```
-make typ     # the whole circuit at 27 C and 1.8 V: S-parameters, .noise and the start-up transient
-make test    # the tool and logic tests, then signoff run, as CI runs them
-make corners # every bench at every corner with the mismatch seeds, and a table of figures by corner
+make typ       # the whole circuit at 27 C and 1.8 V: S-parameters, .noise and the start-up transient
+make test      # the tool and logic tests, then signoff run, as CI runs them
+make model     # lint and compile the real-number model, then its bench at one corner (CORNER=tt)
+make logic     # the self-checking lna_cal bench in Verilator and the reset test in Icarus
+make flow      # lna_cal through the stock OpenROAD flow, timed slow and fast with a 5% derate
+make corners   # every bench at every corner with the mismatch seeds, and a table of figures by corner
 make crossings # the once-only runs outside the locked corners (doc/crossings.rst)
+make datasheet # the datasheet's curves, hand prediction and model sweep, and its pictures in doc/
 ```
 
 ```
@@ -65,6 +48,8 @@ make layout  # draw lna_core, check and extract it, print its input wiring, and 
 ```
 
 The layout script needs a Python with the klayout module (PYTHON_EXE, else python3). `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
+
+The receiver's chip simulation can use model/lna_model.sv in place of the transistors, with a table that the model bench writes for the corner it needs. doc/datasheet.rst (Real-number model) gives its ports, its table and an instance.
 
 ## Ports
 
@@ -94,8 +79,11 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 |---|---|
 | spice/ | one subcircuit a file: lna_gain, lna_fb, lna_buf, lna_dac, lna_sense, lna_comp, lna_decap, and the wrappers lna_core and lna_analog |
 | rtl/ | lna_cal and its wrapper for d_cosim |
-| benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, gate-resistance estimate, mixer load and package (board.spice), and the crossings configuration |
+| model/ | the real-number model of the IP |
+| tb/ | the self-checking lna_cal bench (Verilator) and the reset test (Icarus) |
+| flow/ | the OpenROAD flow settings and constraints of lna_cal |
+| benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, gate-resistance estimate, mixer load and package (board.spice), and the crossings and datasheet configurations |
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
 | signoff/ | the locked limits, the configuration, the core's analog configuration and the pending list |
 | layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
-| doc/ | the design review table, the design failure notes, the crossing runs and the core layout |
+| doc/ | the datasheet and the script of its pictures, the design review table, the design failure notes, the crossing runs, the logic flow and the core layout |

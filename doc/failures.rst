@@ -91,7 +91,7 @@ The first package bench returned the mixer load and the second S-parameter port 
 Search at the top of the DAC at ff_hot_low
 ------------------------------------------
 
-At the crossing ff_hot_low (ff, 1.71 V, 85 C) the search ran to code 31 on the schematic and the gain settled 1.4 dB under typical. The fast devices' output conductance at 85 C lowers the cascode's output resistance to about 770 ohm at code 20, so the stage cannot reach k = 8 there, and the replicas read the same loss. A bleed of 64 and then 80 IDAC, to raise the load's DC level, and a cascode at 0.25 um were tried. Neither moved the code from 31, and the 0.25 um cascode raised the noise figure at ss_hot to 4.45 dB, so all were withdrawn. The case is recorded in doc/crossings.rst and listed in signoff/pending.
+At the crossing ff_hot_low (ff, 1.71 V, 85 C) the search ran to code 31 on the schematic and the gain settled 1.4 dB under typical. The fast devices' output conductance at 85 C lowers the cascode's output resistance to about 770 ohm at code 20, so the stage cannot reach k = 8 there, and the replicas read the same loss. Three attempts were made: a bleed of 64 IDAC and then of 80 IDAC, to raise the load's DC level, and a cascode at 0.25 um. None moved the code from 31, and the 0.25 um cascode raised the noise figure at ss_hot to 4.45 dB, so all were withdrawn. The case is recorded in doc/crossings.rst and listed in signoff/pending.
 
 Resized core failed DRC
 -----------------------

@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from ngspice_run import calibrate, held, need, preamble, signoff_folders, simulate, write_sparameters
+from ngspice_run import (NOISELESS_PORTS, calibrate, held, need, preamble, signoff_folders,
+                         simulate, write_sparameters)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from noise_figure import BOLTZMANN, T0, read_inoise  # noqa: E402
@@ -19,12 +20,7 @@ CENTRE = 2.44e9
 SWEEP = """almada_lna frequency bench, held code
 {preamble}
 {held}
-* noiseless source and mixer load, so that the noise is the IP's own
-vrf rf_src 0 dc 0 ac 1
-xinput rf_src rf_pin board_input noisy=0
-xgate rf_pin rfin gate_resistance
-xload rfout mix mixer_load noisy=0
-
+{ports}
 .control
 op
 let power = -v(vdd)*i(vdd)
@@ -63,9 +59,9 @@ def bandwidth(frequency, gain_db, s11_db):
 def main():
     root, work = signoff_folders("frequency")
     code = calibrate(root, work, "frequency")["code"]
-    results = simulate(work, "sweep", SWEEP.format(preamble=preamble(root),
-                                                   held=held(root, code, "frequency")),
-                       "frequency")
+    deck = SWEEP.format(preamble=preamble(root), held=held(root, code, "frequency"),
+                        ports=NOISELESS_PORTS)
+    results = simulate(work, "sweep", deck, "frequency")
     power, = need(results, "frequency", "power")
     write_sparameters(root, work, "frequency", code)
 

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ngspice_run import calibrate, held, need, preamble, signoff_folders, simulate
+from ngspice_run import NOISELESS_PORTS, calibrate, held, need, preamble, signoff_folders, simulate
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from iip3 import amplitude, read_transient, uniform_step, window  # noqa: E402
@@ -31,12 +31,7 @@ TABLE = "lna_model_table.txt"
 SWEEP = """almada_lna model bench, code sweep
 {preamble}
 {held}
-* noiseless board source and mixer load, so that the noise is the IP's own
-vrf rf_src 0 dc 0 ac 1
-xinput rf_src rf_pin board_input noisy=0
-xgate rf_pin rfin gate_resistance
-xload rfout mix mixer_load noisy=0
-
+{ports}
 .control
 {steps}
 .endc
@@ -98,7 +93,7 @@ def sweep(root, work, vdd):
     """Gain, pin ratio, source-referred noise and comparator margin at every code."""
     steps = "\n".join(STEP.format(code=code, frequency=f"{FREQUENCY:g}", vdd=f"{vdd:g}")
                       for code in range(CODES))
-    deck = SWEEP.format(preamble=preamble(root), held=held(root, 0, "model"),
+    deck = SWEEP.format(preamble=preamble(root), held=held(root, 0, "model"), ports=NOISELESS_PORTS,
                         steps=steps)
     results = simulate(work, "sweep", deck, "model")
     rows = []

@@ -23,6 +23,15 @@ SCHEMATIC_DEVICES = {
 }
 
 
+# board source with an AC drive and the mixer load, both noiseless so that .noise reads the IP alone
+NOISELESS_PORTS = """* noiseless source and mixer load, so that the noise is the IP's own
+vrf rf_src 0 dc 0 ac 1
+xinput rf_src rf_pin board_input noisy=0
+xgate rf_pin rfin gate_resistance
+xload rfout mix mixer_load noisy=0
+"""
+
+
 def signoff_folders(bench):
     """Returns the project root and the run folder, or stops when signoff did not start the bench."""
     missing = [name for name in SIGNOFF_VARIABLES if name not in os.environ]

@@ -8,8 +8,9 @@ import argparse
 import os
 import sys
 
-from ngspice_run import (NOISE, at_temperature, calibrate, core_devices, current_sum, held, need,
-                         preamble, run_tool, signoff_folders, simulate, write_sparameters)
+from ngspice_run import (NOISE, NOISELESS_PORTS, at_temperature, calibrate, core_devices,
+                         current_sum, held, need, preamble, run_tool, signoff_folders, simulate,
+                         write_sparameters)
 
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
 BUFFER_FEED = "@m.xdut.xdac.xmpg.msky130_fd_pr__pfet_01v8"
@@ -22,12 +23,7 @@ SUPPLY_RANGE = (1.71, 1.89)
 SMALL_SIGNAL = """almada_lna rf bench, held code
 {preamble}
 {held}
-* noiseless source and mixer load, so that the noise is the IP's own
-vrf rf_src 0 dc 0 ac 1
-xinput rf_src rf_pin board_input noisy=0
-xgate rf_pin rfin gate_resistance
-xload rfout mix mixer_load noisy=0
-
+{ports}
 .control
 op
 {m1_sum}
@@ -102,7 +98,7 @@ def main():
     calibration = calibrate(root, work, "rf", options.calibrate_temp)
     code = calibration["code"]
     # one finger of the buffer sink stands for all of them
-    fill = dict(preamble=preamble(root), held=held(root, code, "rf"),
+    fill = dict(preamble=preamble(root), held=held(root, code, "rf"), ports=NOISELESS_PORTS,
                 m1_sum=current_sum("m1_op", core_devices("RFIN")), sink=core_devices("VSINK")[0],
                 feed=BUFFER_FEED, stack=STACK_FEED, noise=NOISE.format(output="v(mix)"))
 

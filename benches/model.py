@@ -18,9 +18,9 @@ CODES = 32
 FREQUENCY = 2.44e9
 BOLTZMANN = 1.380649e-23
 
-# Each two-tone run costs about 18 s of CPU, so the cubic term is simulated at every fourth
+# Each two-tone run costs about 20 s of CPU, so the cubic term is simulated at every eighth
 # code and at code 31 and interpolated linearly between them.
-CUBIC_CODES = list(range(0, CODES, 4)) + [CODES - 1]
+CUBIC_CODES = list(range(0, CODES, 8)) + [CODES - 1]
 TONES = (2.44e9, 2.46e9)
 TONE_DBM = -20.0
 TONE_VOLTS = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5

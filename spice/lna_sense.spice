@@ -1,19 +1,21 @@
 * replica gain sensor, step string and tie to RFIN
 .subckt lna_sense VDD VSS RFIN VCAS VBP VSTRP VSTRN SEN SENB SETTLE SETTLEB STEP STEPB VA VB RA RB
 
-* replica A, lna_gain at quarter width and current with a load of 4 RL
-XM1A DA GA VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ quarter of M1, same finger
-XM4A VA VCAS DA VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ quarter of M4
-XMPA PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.4 nf=3 ad=6.96 as=6.96 pd=25.74 ps=25.74 $ quarter of the bleed source
-XMEA DA SENB PA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ cuts the bleed when off, 20 mV drop
-XRLA VDD VA VSS sky130_fd_pr__res_high_po_5p73 l=4.4 $ one RL strip, 4 RL
+* replica A, lna_gain at eighth width and current with a load of 8 RL
+XM1A DA GA VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ eighth of M1, same finger
+XM4A VA VCAS DA VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ eighth of M4
+XMPA PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.4 nf=2 ad=3.48 as=3.48 pd=12.58 ps=12.58 $ eighth of the bleed source, two 6 um fingers
+XMEA DA SENB PA VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cuts the bleed when off, 20 mV drop
+XRLA1 VDD LA VSS sky130_fd_pr__res_high_po_5p73 l=4.4 $ two RL strips in series, 8 RL
+XRLA2 LA VA VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 
 * replica B
-XM1B DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.28 ps=169.28 $ quarter of M1, same finger
-XM4B VB VCAS DB VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ quarter of M4
-XMPB PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.4 nf=3 ad=6.96 as=6.96 pd=25.74 ps=25.74 $ quarter of the bleed source
-XMEB DB SENB PB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.16 ps=21.16 $ cuts the bleed when off, 20 mV drop
-XRLB VDD VB VSS sky130_fd_pr__res_high_po_5p73 l=4.4 $ one RL strip, 4 RL
+XM1B DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ eighth of M1, same finger
+XM4B VB VCAS DB VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ eighth of M4
+XMPB PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.4 nf=2 ad=3.48 as=3.48 pd=12.58 ps=12.58 $ eighth of the bleed source, two 6 um fingers
+XMEB DB SENB PB VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cuts the bleed when off, 20 mV drop
+XRLB1 VDD LB VSS sky130_fd_pr__res_high_po_5p73 l=4.4 $ two RL strips in series, 8 RL
+XRLB2 LB VB VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 
 * gate hold capacitors, 1 pF against frozen noise
 XCGA GA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF

@@ -25,6 +25,9 @@ rtick tick 0 1meg
 * the default tolerance reads the tone gain about 0.4 dB low against .ac
 .options reltol=1e-4
 
+* KLU solves the circuit matrix faster than the default solver, with the same figures to rounding
+.options klu
+
 .control
 save v(rf_pin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) v(step_pin)
 tran 200p 2.16u 0 2n

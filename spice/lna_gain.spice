@@ -10,7 +10,7 @@ XM4 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=34.8 p
 * bleed source at 48 IDAC, long and at high overdrive so that its noise current stays low
 XMP D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.4 nf=12 ad=27.84 as=27.84 pd=102.96 ps=102.96
 
-* load, four unit strips in parallel for about 80 ohm, a replica load being one strip
+* load, four unit strips in parallel for about 80 ohm, a replica load being two strips in series
 XRL1 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 XRL2 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 XRL3 VDD OUT VSS sky130_fd_pr__res_high_po_5p73 l=4.4

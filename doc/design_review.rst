@@ -80,13 +80,13 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 14
      - minor
      - A fine step over the whole start-up made CI too long.
-     - The fine step is forced only in the quiet and tone windows.
-     - startup takes 72 s of CPU at tt on the extracted core, above the 60 s target (pending, startup_cpu). A fresh clone's .ci/run took 8.0 minutes on 8 cores (52 minutes of CPU)
+     - The fine step is forced only in the quiet and tone windows, and the start-up deck solves with KLU.
+     - startup takes 37 to 40 s of CPU at tt on the extracted core with its extraction, under the 60 s target (doc/failures.rst, Start-up run time). A fresh clone's .ci/run took 8.0 minutes on 8 cores (52 minutes of CPU) before KLU
    * - 15
      - minor
      - The first trials of the search drew too much power with half-scale replicas.
-     - Quarter-scale replicas. Cal_peak_mw is printed beside the power row.
-     - startup (cal_peak_mw is instantaneous and reaches 32.6 mW at tt, above the 30 mW design target, listed in signoff/pending)
+     - Eighth-scale replicas with a load of 8 RL. Cal_peak_mw is printed beside the power row.
+     - startup (cal_peak_mw is instantaneous, 28.6 mW at tt against the 30 mW design target, and up to 37.8 mW on the tt seeds (pending, cal_peak_power))
    * - 16
      - serious
      - A DC block in series with RFB gave a negative input conductance at low frequency.

@@ -107,3 +107,25 @@ Quiet kick too small on the extracted core
 ------------------------------------------
 
 The 25 fC kick gave 45.3 mV at RFOUT at ss_hot on the extracted core, under the 50 mV that the quiet row needs, because the wiring capacitance at the input and the output lowers the first response. The kick is now 33 fC, which gives 59.5 to 63.9 mV over the corners with 21 to 22 mV peak-to-peak at the pin.
+
+Peak power while calibrating
+----------------------------
+
+The supply power peaks while the search tries its highest code, because each replica runs a fixed fraction of the stage current beside the stage itself. With quarter-scale replicas the first trial at tt (code 16) drew 31.1 mW between clock edges: 8.96 mA in the stage's load and bleed, 4.47 mA in the two replicas, 1.98 mA in the buffer, 1.34 mA in the follower and 0.46 mA in the DAC. The clock edge that ends the trial adds about 1.5 mW for about a nanosecond, and that edge set the printed peak of 32.6 mW. Three attempts were made. Each was run as ``signoff sim signoff/almada_lna.toml startup --corner tt --samples 0`` on the extracted core, and with ``--samples 6`` for the mismatch seeds.
+
+RFOUT is not read while calibrating, so the first attempt turned the buffer sink off while SENSE_EN is high, with VSINK pulled to VSS and its 40 uA feed opened by a switch. An NMOS switch starved the feed, because VSINK sits near 1.06 V, and the held power fell to 20.85 mW. With a PMOS switch the peak fell to 28.97 mW. The sink bias then needs about 50 ns to recharge its 1.5 pF from 40 uA after SENSE_EN falls, so the buffer is not ready at CAL_DONE and the held power, read from 1.95 to 2.0 us, fell from 22.18 to 22.06 mW. The attempt was withdrawn.
+
+The second attempt scaled the replicas to an eighth of lna_gain, with a load of two RL strips in series (8 RL), so that gm*RL, the current density and every drain voltage stay those of the stage. The peak is 28.56 mW at tt. The held and trial codes are unchanged at all five corners, and over the five corners and six seeds the calibrated gain lies between 13.54 and 14.60 dB, 0.80 dB below and 0.26 dB above its typical value. This change is kept.
+
+On the six mismatch seeds at tt the peak still lies between 30.1 and 37.8 mW. The highest is a seed whose search tries code 24, where the stage alone draws 13.1 mA, the follower 1.4 mA and the DAC 0.5 mA, about 27 mW at 1.8 V before the replicas, the buffer and the clock edge. The third attempt added the buffer cut of the first to the eighth-scale replicas. It read 24.9 mW at tt and 24.8 to 32.7 mW on the seeds, with the same late return of the buffer (22.03 mW held), and was withdrawn. M1's current while calibrating follows the trial code, because the cascode gate and the follower's gate feed share VG2B in the drawn core, so the seeds stay listed in signoff/pending with their best figure.
+
+Start-up run time
+-----------------
+
+The start-up run must stay under 60 s of CPU at tt. Its transient spends about half of its time in the calibration, where each clock edge costs about a hundred time points while the bridges, switches and latches settle, and half in the 160 ns of the quiet and tone windows, where the 2.44 GHz tone at reltol 1e-4 takes steps of about 25 ps and a third of the steps are rejected. About three quarters of the time goes to the evaluation of the transistor models. Note that the 10 ps tick source does not force a point every 10 ps, but without it the kick read 62.32 against 62.13 mV, so it stays. The CPU times below are the user and system time that ``/usr/bin/time -v`` gives for ``signoff sim signoff/almada_lna.toml startup --corner tt --samples 0``, which includes the extraction of lna_core, or for ``ngspice -b`` on a copy of the run deck where stated. They move by about 10% with the load of the machine, and the 72 s of an earlier run was not reproduced (43.1 and 47.2 s for the tree before these changes).
+
+The first attempt solved the circuit matrix with KLU in place of the default sparse solver. On a copy of the run deck the transient took 32.1 s against 38.6 s, and every figure agreed to the printed digits except cal_peak_mw, 32.585 against 32.592 mW, because the peak's sample falls on another time point. Run twice at the same time as a copy of the tree before this change and the eighth-scale replicas, the start-up run took 40.3 and 36.8 s against 43.1 and 47.2 s. KLU is kept.
+
+The second attempt spent fewer points where no RF figure is read, each on a copy of the run deck. The calibration was run at the default tolerance (reltol 1e-3) up to 1.95 us and continued at 1e-4 through ``stop when`` and ``resume``, but ngspice keeps the tolerance of the start of the run after a resume, and the tone gain read 14.077 against 14.343 dB. A maximum step of 10 ns made the run slower (37.2 s) and its quiet measurement failed, and a tone started at 2.09 us saved 1 s of 32 s. All three were withdrawn.
+
+The third attempt restored ngspice's default trtol of 7 (``set xtrtol=7``), which the simulator lowers to 1 whenever the deck holds an XSPICE device such as the d_cosim logic. The transient took 22.6 s against 39.7 s, but the tone gain read 14.060 against 14.337 dB, so the tighter step is needed for the tone, and the attempt was withdrawn.

@@ -22,28 +22,28 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-The figures below come from `signoff sim signoff/almada_lna.toml` runs of the benches named. They simulate the drawn core (lna_core) as extracted by Magic with capacitance only, with M1's distributed gate resistance and the RFIN wiring added as an estimate (benches/board.spice), and every other block on the schematic with junction areas. The worst figure is the worst over the five corners of the locked limits, and for the rows marked with seeds also over six mismatch seeds at each corner.
+The figures below come from `signoff sim signoff/almada_lna.toml` runs of the benches named. They simulate the drawn core (lna_core) as extracted by Magic with capacitance only, with M1's distributed gate resistance and the RFIN wiring added as an estimate (benches/board.spice), and every other block on the schematic with junction areas. The worst figure is the worst over the five corners of the locked limits, and for the rows marked with seeds also over six mismatch seeds at each corner. The table was last run with the eighth-scale replicas and the KLU solver in the start-up deck, as `signoff sim signoff/almada_lna.toml startup rf comp package uncal iip3 warmed cooled --samples 0` at the five corners and `signoff sim signoff/almada_lna.toml startup rf --samples 6`.
 
 | Figure | tt | Worst, where | Specification | Bench |
 |---|---|---|---|---|
-| Calibrated tone gain, RFIN to mixer input | 14.34 dB | 13.65 dB, ss_hot seed 2 | at least 10 dB | startup, seeds |
-| Small-signal gain at the held code | 14.43 dB | 13.80 dB, ss_hot seed 2 | at least 10 dB | rf, seeds |
-| S11, worst from 2.40 to 2.48 GHz | -12.0 dB | -8.86 dB, ss_hot seed 4 | -8 dB or better | rf, seeds |
-| Noise figure at 2.44 GHz | 3.67 dB | 4.67 dB, ss_hot seed 2 | at most 5 dB, 4 dB at tt (stretch) | rf, seeds |
+| Calibrated tone gain, RFIN to mixer input | 14.34 dB | 13.54 dB, ss_cold seed 1 | at least 10 dB | startup, seeds |
+| Small-signal gain at the held code | 14.42 dB | 13.70 dB, ss_cold seed 1 | at least 10 dB | rf, seeds |
+| S11, worst from 2.40 to 2.48 GHz | -12.0 dB | -8.76 dB, ss_hot seed 1 | -8 dB or better | rf, seeds |
+| Noise figure at 2.44 GHz | 3.67 dB | 4.69 dB, ss_hot seed 1 | at most 5 dB, 4 dB at tt (stretch) | rf, seeds |
 | Least Rollett K, 0.1 to 20 GHz | 13.2 | 11.0, ss_cold | above 1 | rf |
 | Largest abs(Delta), 0.1 to 20 GHz | 0.47 | 0.51, ss_hot | below 1 | rf |
-| Least K with the package | 17.6 | 14.1, ff_cold | above 1 | package |
+| Least K with the package | 17.6 | 14.3, ff_cold | above 1 | package |
 | Gain change with the package | 0.37 dB | 0.38 dB, ff_cold | at most 0.5 dB | package |
 | Gain change for a 40 mV supply step, code held | 0.15 dB | 0.26 dB, ss_cold | at most 0.3 dB | rf |
 | Calibration time after ENA | 1501 ns | 1501 ns | at most 2000 ns | startup |
-| Power with the code held | 22.2 mW | | at most 24 mW at tt | startup |
-| Peak power while calibrating | 32.6 mW | 42.1 mW, tt seed | under 30 mW at tt (design target) | startup |
-| RFOUT after the quiet kick, first 2 ns | 62.1 mV | 59.5 mV, ss_cold | at least 50 mV | startup |
-| RFOUT peak-to-peak 30 to 60 ns after the kick | 0.04 mV | 0.07 mV, ff_cold | at most 10 mV | startup |
+| Power with the code held | 22.1 mW | | at most 24 mW at tt | startup |
+| Peak power while calibrating | 28.6 mW | 37.8 mW, tt seed | under 30 mW at tt (design target) | startup |
+| RFOUT after the quiet kick, first 2 ns | 62.0 mV | 59.4 mV, ss_cold | at least 50 mV | startup |
+| RFOUT peak-to-peak 30 to 60 ns after the kick | 0.03 mV | 0.07 mV, ff_cold | at most 10 mV | startup |
 | IIP3, two tones at 2.44 and 2.46 GHz | -1.8 dBm | | -8 dBm or better (stretch) | iip3 |
-| Held code | 15 | 7 to 23 | between 1 and 30 | startup, seeds |
+| Held code | 15 | 7 to 21 | between 1 and 30 | startup, seeds |
 
-Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.65 and 14.62 dB, 0.70 dB below and 0.28 dB above its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 12.65 to 15.82 dB over the same corners (the uncal bench). The start-up run takes 72 s of CPU (42 s of wall time) at tt, above its 60 s target, which signoff/pending lists. The same benches on the schematic alone, before the core was drawn, read 15.0 dB of gain, -13.6 dB of S11 and 3.48 dB of noise figure at tt, and 4.29 dB of noise figure at ss_hot on the worst seed. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
+Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.54 and 14.60 dB, 0.80 dB below and 0.26 dB above its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 12.64 to 15.81 dB over the same corners (the uncal bench). The start-up run takes 37 to 40 s of CPU at tt with the extraction of the core, under its 60 s target (doc/failures.rst, Start-up run time). The same benches on the schematic alone, before the core was drawn, read 15.0 dB of gain, -13.6 dB of S11 and 3.48 dB of noise figure at tt, and 4.29 dB of noise figure at ss_hot on the worst seed. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
 
 ## Sign-off
 

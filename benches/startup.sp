@@ -18,7 +18,8 @@ ikick rf_pin 0 pulse(0 1.1m {t_quiet} 10p 10p 20p 1)
 
 xload rfout mix mixer_load
 
-* forces a time point every 10 ps in the quiet and tone windows only
+* 10 ps tick from the start of the quiet window. ngspice does not place a point on each of its
+* edges, so steps of 2 ns remain in the quiet window, but the kick reads 0.2 mV differently without it.
 vstep tick 0 pulse(0 1m {t_quiet} 5p 5p 0 10p)
 rtick tick 0 1meg
 

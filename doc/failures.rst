@@ -124,7 +124,7 @@ Start-up run time
 
 The start-up run must stay under 60 s of CPU at tt. Its transient spends about half of its time in the calibration, where each clock edge costs about a hundred time points while the bridges, switches and latches settle, and half in the 160 ns of the quiet and tone windows, where the 2.44 GHz tone at reltol 1e-4 takes steps of about 25 ps and a third of the steps are rejected. About three quarters of the time goes to the evaluation of the transistor models. Note that the 10 ps tick source does not force a point every 10 ps, but without it the kick read 62.32 against 62.13 mV, so it stays. The CPU times below are the user and system time that ``/usr/bin/time -v`` gives for ``signoff sim signoff/almada_lna.toml startup --corner tt --samples 0``, which includes the extraction of lna_core, or for ``ngspice -b`` on a copy of the run deck where stated. They move by about 10% with the load of the machine, and the 72 s of an earlier run was not reproduced (43.1 and 47.2 s for the tree before these changes).
 
-The first attempt solved the circuit matrix with KLU in place of the default sparse solver. On a copy of the run deck the transient took 32.1 s against 38.6 s, and every figure agreed to the printed digits except cal_peak_mw, 32.585 against 32.592 mW, because the peak's sample falls on another time point. Run twice at the same time as a copy of the tree before this change and the eighth-scale replicas, the start-up run took 40.3 and 36.8 s against 43.1 and 47.2 s. KLU is kept.
+The first attempt solved the circuit matrix with KLU in place of the default sparse solver. On a copy of the run deck the transient took 32.1 s against 38.6 s, and every figure agreed to the printed digits except cal_peak_mw, 32.585 against 32.592 mW, because the peak's sample falls on another time point. Run twice at the same time as a copy of the tree before this change and the eighth-scale replicas, the start-up run took 40.3 and 36.8 s against 43.1 and 47.2 s, and a last run of the final tree took 41.3 s. KLU is kept.
 
 The second attempt spent fewer points where no RF figure is read, each on a copy of the run deck. The calibration was run at the default tolerance (reltol 1e-3) up to 1.95 us and continued at 1e-4 through ``stop when`` and ``resume``, but ngspice keeps the tolerance of the start of the run after a resume, and the tone gain read 14.077 against 14.343 dB. A maximum step of 10 ns made the run slower (37.2 s) and its quiet measurement failed, and a tone started at 2.09 us saved 1 s of 32 s. All three were withdrawn.
 

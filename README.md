@@ -43,7 +43,7 @@ The figures below come from `signoff sim signoff/almada_lna.toml` runs of the be
 | IIP3, two tones at 2.44 and 2.46 GHz | -1.8 dBm | | -8 dBm or better (stretch) | iip3 |
 | Held code | 15 | 7 to 21 | between 1 and 30 | startup, seeds |
 
-Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.54 and 14.60 dB, 0.80 dB below and 0.26 dB above its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 12.64 to 15.81 dB over the same corners (the uncal bench). The start-up run takes 37 to 40 s of CPU at tt with the extraction of the core, under its 60 s target (doc/failures.rst, Start-up run time). The same benches on the schematic alone, before the core was drawn, read 15.0 dB of gain, -13.6 dB of S11 and 3.48 dB of noise figure at tt, and 4.29 dB of noise figure at ss_hot on the worst seed. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
+Over the five corners with six mismatch seeds each, the calibrated tone gain lies between 13.54 and 14.60 dB, 0.80 dB below and 0.26 dB above its typical value against the 1.5 dB allowed. At the code held fixed from tt (15), the gain spreads from 12.64 to 15.81 dB over the same corners (the uncal bench). The start-up run takes 37 to 41 s of CPU at tt with the extraction of the core, under its 60 s target (doc/failures.rst, Start-up run time). The same benches on the schematic alone, before the core was drawn, read 15.0 dB of gain, -13.6 dB of S11 and 3.48 dB of noise figure at tt, and 4.29 dB of noise figure at ss_hot on the worst seed. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
 
 ## Sign-off
 

@@ -18,12 +18,16 @@ ikick rf_pin 0 pulse(0 1.1m {t_quiet} 10p 10p 20p 1)
 
 xload rfout mix mixer_load
 
-* forces a time point every 10 ps in the quiet and tone windows only
+* 10 ps tick from the start of the quiet window. ngspice does not place a point on each of its
+* edges, so steps of 2 ns remain in the quiet window, but the kick reads 0.2 mV differently without it.
 vstep tick 0 pulse(0 1m {t_quiet} 5p 5p 0 10p)
 rtick tick 0 1meg
 
 * the default tolerance reads the tone gain about 0.4 dB low against .ac
 .options reltol=1e-4
+
+* KLU solves the circuit matrix faster than the default solver, with the same figures to rounding
+.options klu
 
 .control
 save v(rf_pin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) v(step_pin)

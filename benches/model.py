@@ -72,8 +72,9 @@ xinput rf_src rf_pin board_input
 xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
-* the default tolerance leaves a numerical floor near the third-order products
-.options reltol=1e-4
+* the default tolerance leaves a numerical floor near the third-order products, and KLU
+* solves the extracted core's matrix about a fifth faster than the default solver
+.options reltol=1e-4 klu
 
 .control
 save v(mix) v(rf_pin)

@@ -38,7 +38,7 @@ Block diagram
    * - lna_dac
      - 5-bit binary-weighted bias DAC from IREF, the follower, cascode and buffer biases, power-down clamps
    * - lna_sense
-     - two quarter-scale replicas of lna_gain, the resistor string and the tie of its centre to RFIN
+     - two eighth-scale replicas of lna_gain, the resistor string and the tie of its centre to RFIN
    * - lna_comp
      - auto-zeroed preamplifier on switched capacitors, StrongARM latch and SR latch
    * - lna_cal

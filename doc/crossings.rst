@@ -158,7 +158,7 @@ Every binding row of the specification holds at every crossing. Two cases fall o
 
 At ff_hot_low the search runs to code 31 and the tone gain settles at 13.5 dB, 1.4 dB under its typical value. The stage cannot reach the target k = 8 there, because at 85 C and 1.71 V the fast devices' output conductance lowers the cascode's output resistance to about 770 ohm at code 20, against about 3 kohm at tt, and it falls further as the current rises. The replicas see the same loss, so the sensor reads the true gain and the search raises the current to the top of the DAC. A cascode at 0.25 um and a larger bleed current were tried and did not move the code from 31, and the cascode at 0.25 um raised the noise figure at ss_hot to 4.45 dB, so both were withdrawn. The kick's first response is 47.9 mV there, under the 50 mV that the quiet row needs to see a ringing.
 
-The same crossing was run again on the extracted core with the 33 fC kick (``signoff sim benches/crossings.toml startup rf --corner ff_hot_low --samples 0 --out build/cross_fhl``). The search again runs to code 31, and the tone gain settles at 12.51 dB, 1.83 dB under its typical value, with 12.65 dB of small-signal gain, 4.33 dB of noise figure and -9.05 dB of S11. With the stage at the top of the DAC, a 40 mV supply step moves the held gain by 0.375 dB, above the 0.3 dB that the corners hold. The kick now gives 52.9 mV. The code, the gain and the supply step are listed in signoff/pending.
+The same crossing was run again on the extracted core with the 33 fC kick and the eighth-scale replicas (``signoff sim benches/crossings.toml startup rf --corner ff_hot_low --samples 0 --out build/cross_fhl2``). The search again runs to code 31, and the tone gain settles at 12.50 dB, 1.84 dB under its typical value, with 12.64 dB of small-signal gain, 4.33 dB of noise figure and -9.04 dB of S11. With the stage at the top of the DAC, a 40 mV supply step moves the held gain by 0.375 dB, above the 0.3 dB that the corners hold. The kick now gives 52.9 mV. The other figures of the table above still come from the schematic with quarter-scale replicas. The code, the gain and the supply step are listed in signoff/pending.
 
 At ss_cold_rlow the stack feed keeps 28 mV, for the reason given in the design failure note on the stack feed headroom.
 

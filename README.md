@@ -49,7 +49,15 @@ make layout  # draw lna_core, check and extract it, print its input wiring, and 
 
 The layout script needs a Python with the klayout module (PYTHON_EXE, else python3). `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
 
-The receiver's chip simulation can use model/lna_model.sv in place of the transistors, with a table that the model bench writes for the corner it needs. doc/datasheet.rst (Real-number model) gives its ports, its table and an instance.
+The receiver's chip simulation can use model/lna_model.sv in place of the transistors. Its pins are the IP's, with the supplies, IREF and the RF signals as reals, and it reads the table that the model bench writes into its run folder for the corner needed (for example build/signoff/almada_lna.sim.model/spec/model/tt/lna_model_table.txt after `make model`). It contains lna_cal, so ENA, CLK and RST_N calibrate it as they do the IP.
+
+```
+lna_model #(.TABLE("lna_model_table.txt"), .SAMPLE_RATE_HZ(40.0e9)) lna (
+    .vdd(vdd), .vss(vss), .iref(iref), .rfin(rfin), .rfout(rfout),
+    .ena(ena), .clk(clk), .rst_n(rst_n), .cal_done(cal_done), .code(code));
+```
+
+doc/datasheet.rst (Real-number model) gives its equation, ports and table.
 
 ## Ports
 

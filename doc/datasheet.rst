@@ -229,12 +229,12 @@ The thesis, section 5.3, compares its amplifiers by two figures of merit, its eq
    FoM1 = 20 log10( BW[GHz] * Gain / (PDC[mW] * (F - 1)) )
    FoM2 = 20 log10( BW[GHz] * Gain * IIP3[mW] / (PDC[mW] * (F - 1)) )
 
-With the bandwidth above, the voltage gain of 5.28 (14.46 dB), 22.1 mW, a noise factor of 2.33 (3.67 dB) at 2.44 GHz and an IIP3 of -1.8 dBm, all at tt, almada_lna gives FoM1 = -6.0 dB and FoM2 = -9.6 dB (``make datasheet``, extracted core). Its LNA_B gives 17.18 and 7.24 dB in the thesis' table 5.9, at 2.64 mA from 1.2 V. The difference lies mostly in the power, which here buys the noise figure and the calibration's gain accuracy at every corner, and in the noise-figure condition that this design's bandwidth leaves out.
+With the bandwidth above, the voltage gain of 5.28 (14.46 dB), 22.1 mW, a noise factor of 2.33 (3.67 dB) at 2.44 GHz and an IIP3 of -1.8 dBm, all at tt, almada_lna gives FoM1 = -6.0 dB and FoM2 = -9.6 dB (``make datasheet``, extracted core). Its LNA_B gives 17.18 and 7.24 dB in the thesis' table 5.9, at 2.64 mA from 1.2 V, or 3.2 mW. The ratio of the two powers alone accounts for 16.9 dB of the difference.
 
 Hand prediction
 ---------------
 
-The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the thesis, section 4.3 and its equations 4.3 to 4.5, with the small-signal parameters of each device taken alone at its operating point at tt and code 15 (the hand bench, ``make datasheet``, on the schematic of lna_core). Two blocks are extended beyond the thesis' equations, because their omissions moved the prediction by several decibels and ohms. The amplifying block keeps M1's drain node, where M1's output conductance of 6.5 mS stands against the cascode's 66 mS, and the feedback block keeps the coupling capacitor CC, the follower gate's bias resistor RB and the tail's output. The buffer is a follower into the mixer load behind CB, and the board's gate-resistance estimate is in series with the input.
+The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the thesis, section 4.3 and its equations 4.3 to 4.5, with the small-signal parameters of each device taken alone at its operating point at tt and code 15 (the hand bench, ``make datasheet``, on the schematic of lna_core). The blocks are extended beyond the thesis' equations where the simpler form missed. The amplifying block keeps M1's drain node, where M1's output conductance of 6.5 mS stands against the cascode's 66 mS. Without it the predicted input resistance was 25 ohm against 46 ohm simulated. The feedback block keeps the coupling capacitor CC, the follower gate's bias resistor RB and the tail's output. The buffer is a follower into the mixer load behind CB, whose division with the follower's gate capacitance took 0.8 dB off the predicted gain, and the board's gate-resistance estimate is in series with the input. Each block's Y-parameters are found by eliminating its inner nodes from its nodal admittance matrix.
 
 .. list-table:: Small-signal parameters at tt, code 15
    :header-rows: 1
@@ -310,7 +310,7 @@ The picture shows the gain at 2.44 GHz against the code at each corner, from the
 Power-down
 ----------
 
-With ENA low every bias node is pulled to its off rail, IREF is shunted to VSS, and clamps hold RFIN, the follower's source and RFOUT at VSS, so no node floats. At ff, 1.89 V and 85 C the supply current is 20.07 uA, of which 20 uA is IREF shunted to VSS, and no clamped node rises above 7.9 mV (doc/crossings.rst, schematic).
+With ENA low every bias node is pulled to its off rail, IREF is shunted to VSS, and clamps hold RFIN, the follower's source and RFOUT at VSS, so no node floats. At ff, 1.89 V and 85 C the supply current is 20.07 uA, of which 20 uA is IREF shunted to VSS, and no clamped node rises above 7.9 mV (doc/crossings.rst, schematic with the earlier quarter-scale replicas, which are off in power-down).
 
 Real-number model
 -----------------

@@ -26,7 +26,7 @@ doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch
 
 ## Sign-off
 
-`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. Until every part is built the run ends with SIGNOFF OPEN, and signoff/pending lists each row and part that is not met or not built, with its reason and best figure.
+`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. The run ends with SIGNOFF OPEN, because signoff/pending lists rows and targets that are not met, each with its reason, its best figure and its three recorded attempts. signoff/lna_core.toml checks the drawn core alone and ends with SIGNOFF PASS.
 
 ## Use
 

@@ -26,7 +26,7 @@ doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch
 
 ## Sign-off
 
-`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. The run ends with SIGNOFF OPEN, because signoff/pending lists rows and targets that are not met, each with its reason, its best figure and its three recorded attempts. signoff/lna_core.toml checks the drawn core alone and ends with SIGNOFF PASS.
+`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. The run ends with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure. These are rows and design targets with three recorded attempts each, a limit of the sign-off tool (rc_extraction) and a point where the architecture no longer matches the design. signoff/lna_core.toml checks the drawn core alone and ends with SIGNOFF PASS.
 
 ## Use
 

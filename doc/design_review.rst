@@ -81,7 +81,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - A fine step over the whole start-up made CI too long.
      - The fine step is forced only in the quiet and tone windows, and the start-up deck solves with KLU.
-     - startup takes 37 to 41 s of CPU at tt on the extracted core with its extraction, under the 60 s target (doc/failures.rst, Start-up run time). A fresh clone's .ci/run took 15.7 minutes on 8 cores (69 minutes of CPU) with the model, logic and flow benches and their planted faults
+     - startup takes 37 to 41 s of CPU at tt on the extracted core with its extraction, under the 60 s target (doc/failures.rst, Start-up run time). Three fresh clones' .ci/run took 15.7 to 17.6 minutes on 8 cores (69 to 83 minutes of CPU) with the model, logic and flow benches and their planted faults, of which the faults took about 8 minutes
    * - 15
      - minor
      - The first trials of the search drew too much power with half-scale replicas.

@@ -17,16 +17,29 @@ SOURCE = 50.0
 BLOCK = 15e-12
 MIXER = (1e3, 70e-15)
 
-# the devices of the core's schematic, by their place in lna_core
+# the core's devices: their block's instance in lna_core, the block's cell and the instance there
 DEVICES = {
-    "m1": ("xgain.xm1", "nfet_01v8", "w=640 l=0.15 nf=128"),
-    "m4": ("xgain.xm4", "nfet_01v8", "w=240 l=0.15 nf=48"),
-    "m2": ("xfeedback.xm2", "nfet_01v8_lvt", "w=125 l=0.25 nf=25"),
-    "m3": ("xfeedback.xm3", "nfet_01v8", "w=60 l=1 nf=6"),
-    "mp": ("xgain.xmp", "pfet_01v8", "w=96 l=0.4 nf=12"),
-    "mb": ("xbuffer.xmb", "nfet_01v8_lvt", "w=150 l=0.15 nf=30"),
-    "ms": ("xbuffer.xms", "nfet_01v8", "w=75 l=1 nf=15"),
+    "m1": ("xgain", "lna_gain", "XM1"),
+    "m4": ("xgain", "lna_gain", "XM4"),
+    "m2": ("xfeedback", "lna_fb", "XM2"),
+    "m3": ("xfeedback", "lna_fb", "XM3"),
+    "mp": ("xgain", "lna_gain", "XMP"),
+    "mb": ("xbuffer", "lna_buf", "XMB"),
+    "ms": ("xbuffer", "lna_buf", "XMS"),
 }
+
+# resistors measured at 1 V and capacitors at the frequency, by cell and instance
+RESISTORS = {
+    "load_strip": ("lna_gain", "XRL1"),
+    "feedback_strip": ("lna_fb", "XRFB"),
+    "feedback_bias": ("lna_fb", "XRB"),
+    "buffer_bias": ("lna_buf", "XRBB"),
+}
+CAPACITORS = {
+    "feedback_coupling": ("lna_fb", "XCC"),
+    "buffer_coupling": ("lna_buf", "XCB"),
+}
+SIZES = ("w", "l", "nf")
 
 OPERATING_POINT = """almada_lna hand prediction, operating point and simulated gain at the held code
 {preamble}
@@ -58,14 +71,14 @@ echo "result pin_imag $&pin_imag"
 # Cdg and Cgg, then the drain driven with the gate held, which gives gds, Cdd and Cgd, then
 # the body driven, which gives gmb. In saturation the transcapacitance Cdg is well above Cgd,
 # so the two are kept apart.
-DEVICE = """x{name}g d{name}g g{name}g 0 b{name} sky130_fd_pr__{model} {size}
+DEVICE = """x{name}g d{name}g g{name}g 0 b{name} {model} {size}
 vd{name}g d{name}g 0 {vds:.6f}
 vg{name}g g{name}g 0 dc {vgs:.6f} ac 1
-x{name}d d{name}d g{name}d 0 b{name} sky130_fd_pr__{model} {size}
+x{name}d d{name}d g{name}d 0 b{name} {model} {size}
 vd{name}d d{name}d 0 dc {vds:.6f} ac 1
 vg{name}d g{name}d 0 {vgs:.6f}
 vb{name} b{name} 0 {vbs:.6f}
-x{name}b d{name}b g{name}b 0 b{name}b sky130_fd_pr__{model} {size}
+x{name}b d{name}b g{name}b 0 b{name}b {model} {size}
 vd{name}b d{name}b 0 {vds:.6f}
 vg{name}b g{name}b 0 {vgs:.6f}
 vb{name}b b{name}b 0 dc {vbs:.6f} ac 1
@@ -87,40 +100,60 @@ echo "result {name}_cdd $&{name}_cdd"
 echo "result {name}_gmb $&{name}_gmb"
 """
 
-SMALL_SIGNAL = """almada_lna hand prediction, devices and resistors alone
+RESISTOR = """x{name} r{name} 0 0 {model} {size}
+v{name} r{name} 0 1
+"""
+RESISTOR_RESULT = """let {name} = -1/i(v{name})
+echo "result {name} $&{name}"
+"""
+CAPACITOR = """x{name} c{name} 0 {model} {size}
+v{name} c{name} 0 dc 0 ac 1
+"""
+CAPACITOR_RESULT = """let {name} = -imag(i(v{name}))/(2*pi*{frequency:g})
+echo "result {name} $&{name}"
+"""
+
+SMALL_SIGNAL = """almada_lna hand prediction, devices, resistors and capacitors alone
 .include {header}
 {devices}
-* one load strip and the feedback resistor at 1 V
-xload_strip 1 0 0 sky130_fd_pr__res_high_po_5p73 l=4.4
-vload_strip 1 0 1
-xfeedback_strip 2 0 0 sky130_fd_pr__res_high_po_5p73 l=4.1
-vfeedback_strip 2 0 1
-xfeedback_bias 3 0 0 sky130_fd_pr__res_high_po_0p35 l=4.2
-vfeedback_bias 3 0 1
-xbuffer_bias 4 0 0 sky130_fd_pr__res_high_po_0p35 l=18
-vbuffer_bias 4 0 1
-
-* the coupling capacitors CC and CB, driven at the frequency
-xcoupling 5 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-vcoupling 5 0 dc 0 ac 1
-
+{passives}
 .control
 op
-let load_strip = -1/i(vload_strip)
-let feedback_strip = -1/i(vfeedback_strip)
-let feedback_bias = -1/i(vfeedback_bias)
-let buffer_bias = -1/i(vbuffer_bias)
-echo "result load_strip $&load_strip"
-echo "result feedback_strip $&feedback_strip"
-echo "result feedback_bias $&feedback_bias"
-echo "result buffer_bias $&buffer_bias"
+{resistors}
 ac lin 1 {frequency:g} {frequency:g}
-let coupling = -imag(i(vcoupling))/(2*pi*{frequency:g})
-echo "result coupling $&coupling"
+{capacitors}
 {results}
 .endc
 .end
 """
+
+
+def schematic_element(root, cell, instance):
+    """The model and the w, l and nf of an instance in spice/CELL.spice, and its nodes."""
+    with open(os.path.join(root, "spice", cell + ".spice")) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split()
+            if fields and fields[0] == instance:
+                model = [field for field in fields if field.startswith("sky130_fd_pr__")]
+                size = " ".join(field for field in fields if field.split("=")[0] in SIZES)
+                if len(model) != 1:
+                    sys.exit(f"hand: {instance} in spice/{cell}.spice names no single kit device")
+                return model[0], size, fields[1:fields.index(model[0])]
+    sys.exit(f"hand: spice/{cell}.spice has no {instance}")
+
+
+def load_strips(root):
+    """How many strips of XRL1's kind lie in parallel from VDD to OUT in lna_gain."""
+    model, size, nodes = schematic_element(root, "lna_gain", "XRL1")
+    count = 0
+    with open(os.path.join(root, "spice", "lna_gain.spice")) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split()
+            if fields and fields[0].startswith("XRL"):
+                if schematic_element(root, "lna_gain", fields[0]) != (model, size, nodes):
+                    sys.exit(f"hand: {fields[0]} in spice/lna_gain.spice differs from XRL1")
+                count += 1
+    return count
 
 
 def gate_resistance(root):
@@ -205,10 +238,10 @@ def buffer(p, s):
     cgs = p["mb_cgg"] - p["mb_cgd"]
     load = 1 / MIXER[0] + s * MIXER[1] + p["ms_gds"] + s * p["ms_cdd"] + p["mb_gds"]
     # nodes gate and rfout, driven by 1 V on the stage output through CB
-    y = np.array([[s * p["cc"] + 1 / p["rbb"] + s * p["mb_cgd"] + s * cgs, -s * cgs],
+    y = np.array([[s * p["cb"] + 1 / p["rbb"] + s * p["mb_cgd"] + s * cgs, -s * cgs],
                   [-s * cgs - p["mb_gm"], s * cgs + p["mb_gm"] + load]], dtype=complex)
-    gate, rfout = np.linalg.solve(y, np.array([s * p["cc"], 0], dtype=complex))
-    return rfout, (1 - gate) * s * p["cc"]
+    gate, rfout = np.linalg.solve(y, np.array([s * p["cb"], 0], dtype=complex))
+    return rfout, (1 - gate) * s * p["cb"]
 
 
 def predict(p, rg):
@@ -230,36 +263,45 @@ def main():
     root, work = signoff_folders("hand")
     code = calibrate(root, work, "hand")["code"]
 
+    elements = {name: schematic_element(root, cell, instance)
+                for name, (_, cell, instance) in DEVICES.items()}
     probes = []
-    for name, (place, model, _) in DEVICES.items():
-        device = f"@m.xdut.xcore.{place}.msky130_fd_pr__{model}"
-        for quantity in ("vgs", "vds", "vbs"):
+    for name, (place, _, instance) in DEVICES.items():
+        device = f"@m.xdut.xcore.{place}.{instance.lower()}.m{elements[name][0]}"
+        for quantity in ("vgs", "vds", "vbs", "id"):
             probes.append(f'echo "result {name}_{quantity} $&{device}[{quantity}]"')
     probes.append('let out_drop = v(vdd) - v(xdut.xcore.out)')
     probes.append('echo "result out_drop $&out_drop"')
-    probes.append('echo "result m4_id $&@m.xdut.xcore.xgain.xm4.msky130_fd_pr__nfet_01v8[id]"')
     deck = OPERATING_POINT.format(preamble=preamble(root), held=held(root, code, "hand"),
                                   probes="\n".join(probes), frequency=FREQUENCY)
     point = simulate(work, "operating_point", deck, "hand")
-    sim_gain, pin_real, pin_imag, out_drop, m4_id = need(
-        point, "hand", "gain", "pin_real", "pin_imag", "out_drop", "m4_id", "stage", "buffer")[:5]
+    sim_gain, sim_stage, sim_buffer, pin_real, pin_imag, out_drop, m4_id = need(
+        point, "hand", "gain", "stage", "buffer", "pin_real", "pin_imag", "out_drop", "m4_id")
 
     # ngspice gives a pfet's terminal voltages with the signs of an nfet
     devices = ""
-    for name, (_, model, size) in DEVICES.items():
-        sign = -1 if model.startswith("pfet") else 1
+    for name, (model, size, _) in elements.items():
+        sign = -1 if "__pfet" in model else 1
         devices += DEVICE.format(name=name, model=model, size=size, vgs=sign * point[f"{name}_vgs"],
                                  vds=sign * point[f"{name}_vds"], vbs=sign * point[f"{name}_vbs"])
-    results = "".join(DEVICE_RESULTS.format(name=name, frequency=FREQUENCY) for name in DEVICES)
-    deck = SMALL_SIGNAL.format(header=os.environ["SIGNOFF_HEADER"], devices=devices,
-                               results=results, frequency=FREQUENCY)
+    passives = ""
+    for template, table in ((RESISTOR, RESISTORS), (CAPACITOR, CAPACITORS)):
+        for name, (cell, instance) in table.items():
+            model, size, _ = schematic_element(root, cell, instance)
+            passives += template.format(name=name, model=model, size=size)
+    deck = SMALL_SIGNAL.format(
+        header=os.environ["SIGNOFF_HEADER"], devices=devices, passives=passives,
+        resistors="".join(RESISTOR_RESULT.format(name=name) for name in RESISTORS),
+        capacitors="".join(CAPACITOR_RESULT.format(name=name, frequency=FREQUENCY)
+                           for name in CAPACITORS),
+        results="".join(DEVICE_RESULTS.format(name=name, frequency=FREQUENCY) for name in DEVICES),
+        frequency=FREQUENCY)
     small = simulate(work, "small_signal", deck, "hand")
     keys = [f"{name}_{quantity}" for name in DEVICES
             for quantity in ("gm", "cdg", "cgd", "cgg", "gds", "cdd", "gmb")]
     parameters = dict(zip(keys, need(small, "hand", *keys)))
-    load_strip, feedback_strip, rb, rbb, coupling = need(
-        small, "hand", "load_strip", "feedback_strip", "feedback_bias", "buffer_bias", "coupling")
-    parameters.update(rl=load_strip / 4, rfb=feedback_strip, rb=rb, rbb=rbb, cc=coupling)
+    load_strip, rfb, rb, rbb, cc, cb = need(small, "hand", *RESISTORS, *CAPACITORS)
+    parameters.update(rl=load_strip / load_strips(root), rfb=rfb, rb=rb, rbb=rbb, cc=cc, cb=cb)
 
     stage, follower, divider, zpin = predict(parameters, gate_resistance(root))
     gain = stage * follower * divider
@@ -285,9 +327,9 @@ def main():
     print(f"cc_ff = {parameters['cc'] * 1e15:.0f}")
     print(f"stage_gain_db = {20 * math.log10(parameters['m1_gm'] * parameters['rl']):.2f}")
     print(f"hand_stage_db = {20 * math.log10(abs(stage)):.2f}")
-    print(f"sim_stage_db = {20 * math.log10(point['stage']):.2f}")
+    print(f"sim_stage_db = {20 * math.log10(sim_stage):.2f}")
     print(f"hand_buffer_db = {20 * math.log10(abs(follower)):.2f}")
-    print(f"sim_buffer_db = {20 * math.log10(point['buffer']):.2f}")
+    print(f"sim_buffer_db = {20 * math.log10(sim_buffer):.2f}")
     print(f"hand_gain_db = {20 * math.log10(abs(gain)):.2f}")
     print(f"sim_gain_db = {20 * math.log10(sim_gain):.2f}")
     print(f"hand_zin_real_ohm = {zpin.real:.1f}")

@@ -11,7 +11,7 @@ from ngspice_run import (NOISELESS_PORTS, calibrate, held, need, preamble, signo
                          simulate, write_sparameters)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
-from noise_figure import BOLTZMANN, T0, read_inoise  # noqa: E402
+from noise_figure import noise_factor, read_inoise  # noqa: E402
 from sparams import read_sparams  # noqa: E402
 from wrdata import read_table  # noqa: E402
 
@@ -76,7 +76,7 @@ def main():
         sys.exit("frequency: the .sp sweep does not span the .ac sweep")
     s11_db = np.interp(np.log(frequency), np.log(s_frequency), 20 * np.log10(abs(s[:, 0, 0])))
     noise_frequency, inoise = read_inoise(os.path.join(work, "noise.txt"))
-    nf_db = 10 * np.log10(1 + inoise ** 2 / (4 * BOLTZMANN * T0 * 50))
+    nf_db = 10 * np.log10(noise_factor(inoise ** 2))
 
     with open(os.path.join(work, "curves.csv"), "w") as handle:
         handle.write("frequency_hz,gain_db,s11_db\n")

@@ -13,10 +13,10 @@ from ngspice_run import NOISELESS_PORTS, calibrate, held, need, preamble, signof
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from iip3 import amplitude, read_transient, uniform_step, window  # noqa: E402
+from noise_figure import noise_factor  # noqa: E402
 
 CODES = 32
 FREQUENCY = 2.44e9
-BOLTZMANN = 1.380649e-23
 
 # Each two-tone run costs about 20 s of CPU, so the cubic term is simulated at every eighth
 # code and at code 31 and interpolated linearly between them.
@@ -182,7 +182,6 @@ def main():
     # intercept amplitude at the pin, referred back to the 50 ohm source's available power
     source_ip3 = math.sqrt(4 / 3 * abs(a1 / a3)) / rows[code]["pin"]
     iip3_dbm = 10 * math.log10(source_ip3 ** 2 / (8 * 50)) + 30
-    noise_figure = 1 + rows[code]["inoise"] ** 2 / (4 * BOLTZMANN * 290 * 50)
 
     print(f"code = {code}")
     print(f"model_code = {model_code}")
@@ -191,7 +190,7 @@ def main():
     print(f"gain_err_db = {abs(model_gain_db - gain_db):.3f}")
     print(f"decision_changes = {changes}")
     print(f"lsb_db = {20 * math.log10(above / a1):.3f}")
-    print(f"nf_db = {10 * math.log10(noise_figure):.3f}")
+    print(f"nf_db = {10 * math.log10(noise_factor(rows[code]['inoise'] ** 2)):.3f}")
     print(f"iip3_dbm = {iip3_dbm:.2f}")
 
 

@@ -47,8 +47,13 @@ def noise_figure_db(frequency, inoise, at, source_resistance=50.0):
     if source_resistance <= 0:
         raise ValueError(f"source resistance {source_resistance:g} ohm is not positive")
     density = np.interp(math.log(at), np.log(frequency), inoise ** 2)
-    factor = 1 + density / (4 * BOLTZMANN * T0 * source_resistance)
-    return 10 * math.log10(factor)
+    return 10 * math.log10(noise_factor(density, source_resistance))
+
+
+def noise_factor(density, source_resistance=50.0):
+    """F = 1 + S_in / (4 k T0 Rs) for the input-referred power density S_in in V^2/Hz, a
+    number or an array."""
+    return 1 + density / (4 * BOLTZMANN * T0 * source_resistance)
 
 
 def main(argv=None):

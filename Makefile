@@ -8,7 +8,7 @@ comma := ,
 space := $(empty) $(empty)
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim typ cal corners crossings logic tools-test test clean check-kit check-corner
+.PHONY: all cosim typ cal corners crossings logic model datasheet tools-test test clean check-kit check-corner
 
 all: cosim
 

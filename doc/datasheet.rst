@@ -110,7 +110,7 @@ Operating conditions
    * - Temperature window of the held code
      - the whole range in either direction, so ENA need not be cycled after a temperature change
 
-The package row is a requirement on the integrator. The IP's own damped decoupling (lna_decap) keeps the amplifier stable behind that package, and the gain changes by at most 0.38 dB against ideal supplies (the package bench).
+The package row is a requirement on the integrator. The IP's own damped decoupling (lna_decap) keeps the amplifier stable behind that package, and the gain changes by at most 0.38 dB against ideal supplies (the package bench, extracted core).
 
 Performance
 -----------
@@ -301,7 +301,7 @@ After ENA rises, lna_cal synchronises it in two cycles and holds the sensor in i
    * - 200 ns, rising edge
      - decision taken, next bit
 
-In the settle phase both replica gates sit at the centre of the resistor string, which is tied to RFIN, and the preamplifier is auto-zeroed. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. ENA low or RST_N low clears lna_cal at once. While calibrating, the eighth-scale replicas add an eighth of the stage current each, and the supply power peaks at the highest code that the search tries (28.6 mW at tt).
+In the settle phase both replica gates sit at the centre of the resistor string, which is tied to RFIN, and the preamplifier is auto-zeroed. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. ENA low or RST_N low clears lna_cal at once. While calibrating, the eighth-scale replicas add an eighth of the stage current each, and the supply power peaks at the highest code that the search tries (28.6 mW at tt, the startup bench, extracted core).
 
 .. image:: gain_code.png
 
@@ -417,4 +417,4 @@ lna_core is drawn by layout/lna_core.py and passes DRC in the kit's KLayout deck
 Logic implementation
 --------------------
 
-lna_cal is synthesised and routed by the kit's stock OpenROAD flow on sky130hd (doc/flow.rst). The routed block has 22 flip-flops, no routing violation, and a worst setup slack of 7.50 ns and a worst hold slack of 0.21 ns over the slow and fast corners with a 5% derate (the flow bench). Its self-checking bench in Verilator runs the search to every code, an ENA glitch in each half period, ENA low with the clock stopped, RST_N in each half period and the phase order of every bit, with no failure, and the reset test in Icarus finds no unknown output after reset (the logic bench).
+lna_cal is synthesised and routed by the kit's stock OpenROAD flow on sky130hd (doc/flow.rst). The routed block has 22 flip-flops, no routing violation, and a worst setup slack of 7.50 ns and a worst hold slack of 0.21 ns over the slow and fast corners with a 5% derate (the flow bench). Its self-checking bench in Verilator runs the search to every code, an ENA glitch in each half period, ENA low with the clock stopped, RST_N in each half period and the phase order of every bit, with no failure, and the reset test in Icarus finds no unknown output after reset (the logic bench, on the RTL of lna_cal and the real-number model).

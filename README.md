@@ -22,7 +22,7 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch seeds, each with the run that made it, together with the frequency curves, the hand prediction of gain and input match, and the real-number model. In short, the extracted core calibrates to 14.34 dB of tone gain at tt and to between 13.54 and 14.60 dB over five corners and six seeds, with a noise figure of 3.67 dB at tt and 4.69 dB at worst, and S11 of -12.0 dB at tt and -8.76 dB at worst. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
+doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch seeds, each with the run that made it, together with the frequency curves, the hand prediction of gain and input match, and the real-number model. In short, from the startup and rf benches on the extracted core, the IP calibrates to 14.34 dB of tone gain at tt and to between 13.54 and 14.60 dB over five corners and six seeds, with a noise figure of 3.67 dB at tt and 4.69 dB at worst, and S11 of -12.0 dB at tt and -8.76 dB at worst. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
 
 ## Sign-off
 

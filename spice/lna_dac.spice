@@ -26,9 +26,9 @@ XMPD NDAC NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6
 * stack feed at 1.25 IDAC, so that M1 runs 160 IDAC
 XMPS VG2B NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ 1.25 times XMPD, wide for a low saturation voltage
 
-* bias stack, M2 copy over M1 copy, one finger each
+* bias stack, M2 copy over M1 copy
 XM2C VG2B VG2B MID MID sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=1.45 pd=10.87 ps=10.87 $ two fingers of M2, lower density for headroom
-XM1C MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of M1
+XM1C MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two fingers of M1
 
 * bleed reference, IDAC folded into a copy of the bleed device at 1/48
 XMPX NX NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ equal to XMPD

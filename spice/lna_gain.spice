@@ -1,11 +1,13 @@
 * cascode common-source gain stage
 .subckt lna_gain VDD VSS IN OUT VCAS VBP
 
-* input device, 128 fingers in moderate inversion, wide for gm against noise
-XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=128 ad=92.8 as=92.8 pd=677.12 ps=677.12
+* input device, wide for gm against noise in moderate inversion. Fingers of 2.5 um keep the gate
+* poly of each finger short, and every copy of M1 and M4 uses the same finger, because the kit
+* fits each width bin apart.
+XM1 D1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=0.15 nf=256 ad=92.8 as=92.8 pd=714.24 ps=714.24
 
 * cascode at the load current only, small for a high cascode-node pole
-XM4 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=34.8 pd=253.92 ps=253.92
+XM4 OUT VCAS D1 VSS sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=96 ad=34.8 as=34.8 pd=267.84 ps=267.84
 
 * bleed source at 48 IDAC, long and at high overdrive so that its noise current stays low
 XMP D1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.4 nf=12 ad=27.84 as=27.84 pd=102.96 ps=102.96

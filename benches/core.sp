@@ -2,20 +2,20 @@ almada_lna core alone, gain at 2.44 GHz with the bias network of the DAC
 .include $ROOT/benches/board.spice
 
 * DAC current at the code that the calibration holds at this corner
-.param unit=2.5u base=15
+.param unit=2.5u base=21
 .param idac={unit*(base+code)}
 
 vdd vdd 0 {vdd}
 
-* cascode and follower bias, 1.36 IDAC into copies of M2 over M1
-ifeed vdd vg2b {1.25*idac*12/11}
+* cascode and follower bias, 1.25 IDAC into copies of M2 over M1
+ifeed vdd vg2b {1.25*idac}
 xm2c vg2b vg2b mid mid sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm1c mid mid 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcg2 vg2b 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* bleed source gate, 1.09 IDAC out of a one-thirtieth copy of MP
-ibleed vbp 0 {idac*12/11}
-xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* bleed source gate, IDAC out of a one-48th copy of MP
+ibleed vbp 0 {idac}
+xmpb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcbp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * follower tail, 20 uA into a one-sixtieth copy of M3

@@ -4,9 +4,9 @@
 * reference diode, eight units of 2.5 uA
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64 $ eight units, 2.5 uA each
 
-* base branch, B = 15 units
-XMB0 NDAC EN NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, small drop at 37 uA
-XMB1 NB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 nf=15 ad=8.7 as=8.7 pd=38.7 ps=38.7 $ 15 units
+* base branch, B = 21 units, so that code 0 is under the ff_cold need and code 31 over the ss_hot_rlow need by 10%
+XMB0 NDAC EN NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, small drop at 52 uA
+XMB1 NB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=1 nf=21 ad=12.18 as=12.18 pd=54.18 ps=54.18 $ 21 units
 
 * binary branches, 1 2 4 8 16 units, switched by the code
 XMS0 NDAC C0 N0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch for one unit
@@ -20,23 +20,21 @@ XMU3 N3 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20
 XMS4 NDAC C4 N4 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch for 16 units
 XMU4 N4 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=9.28 as=9.28 pd=41.28 ps=41.28 $ 16 units
 
-* DAC current into a wide PMOS diode, weak inversion for headroom in the stack feed. Its 22 fingers
-* against the 24 of the bleed reference and 30 of the feed set every bias at 12/11 of the DAC's steps,
-* which puts the typical corner near code 14 with M1's 2.5 um fingers.
-XMPD NDAC NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=22 ad=63.8 as=63.8 pd=232.76 ps=232.76 $ weak inversion up to 115 uA
+* DAC current into a wide PMOS diode, weak inversion for headroom in the stack feed
+XMPD NDAC NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ weak inversion up to 130 uA
 
-* stack feed at 1.36 IDAC, so that M1 runs 175 IDAC
-XMPS VG2B NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ wide for a low saturation voltage
+* stack feed at 1.25 IDAC, so that M1 runs 160 IDAC
+XMPS VG2B NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=30 ad=87 as=87 pd=317.4 ps=317.4 $ 1.25 times XMPD, wide for a low saturation voltage
 
 * bias stack, M2 copy over M1 copy
 XM2C VG2B VG2B MID MID sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=1.45 pd=10.87 ps=10.87 $ two fingers of M2, lower density for headroom
 XM1C MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two fingers of M1
 
-* bleed reference, 1.09 IDAC folded into a copy of the bleed device at 1/48
-XMPX NX NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92
-XMNX NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+* bleed reference, IDAC folded into a copy of the bleed device at 1/48
+XMPX NX NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ equal to XMPD
+XMNX NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode at IDAC
 XMNL VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMNX
-XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 48th of the bleed source
+XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 48th of the bleed source
 
 * fixed 20 uA PMOS reference from IREF
 XMNR NR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64 $ equal to XMN0, 20 uA

@@ -129,3 +129,8 @@ The first attempt solved the circuit matrix with KLU in place of the default spa
 The second attempt spent fewer points where no RF figure is read, each on a copy of the run deck. The calibration was run at the default tolerance (reltol 1e-3) up to 1.95 us and continued at 1e-4 through ``stop when`` and ``resume``, but ngspice keeps the tolerance of the start of the run after a resume, and the tone gain read 14.077 against 14.343 dB. A maximum step of 10 ns made the run slower (37.2 s) and its quiet measurement failed, and a tone started at 2.09 us saved 1 s of 32 s. All three were withdrawn.
 
 The third attempt restored ngspice's default trtol of 7 (``set xtrtol=7``), which the simulator lowers to 1 whenever the deck holds an XSPICE device such as the d_cosim logic. The transient took 22.6 s against 39.7 s, but the tone gain read 14.060 against 14.337 dB, so the tighter step is needed for the tone, and the attempt was withdrawn.
+
+Search at the top of the DAC at ss_hot_rlow with 2.5 um fingers
+---------------------------------------------------------------
+
+With M1, M4 and their copies moved to fingers of 2.5 um, the search at ss_hot_rlow ran to code 31 on the schematic and the gain there read 13.6 dB. The 2.5 um width bin needs about a fifth more current than the 5 um bin for the same gm at ss and 85 C. At those currents the bleed reference (its 2 um diode at 48 times the bleed's density) ran out of overdrive, so VBP fell to 0.18 V and the bleed stopped following IDAC. The load then carried the extra current, OUT fell to 0.83 V at code 26 and M4 left saturation, and the sensor's margin peaked at -4 mV, short of the target at every code (the model bench's sweep). Two changes that were tried did not help, a DAC diode of 22 fingers that raised every bias by 12/11 and a bleed of 64 IDAC, because both left the bleed's density where it was. The bleed source was doubled to 24 fingers of 8 um with its reference and the replicas' bleeds scaled with it, and the DAC's base was raised from 15 to 21 units. The schematic now settles at code 5 at ff_cold, 11 at tt, 9 at ss_hot and 23 at ss_hot_rlow (the rf bench with ``--schematic``).

@@ -11,42 +11,48 @@ The picture is written by layout/plot_core.py from the GDS (``make layout-plot``
 Floorplan
 ---------
 
-The gain stage sits on the left in one substrate ring. M1 is one row of fingers at the bottom, its source columns running down on met2 into the VSS band that lies over the ring's lower side. The cascode M4 sits above M1, and its sources and M1's drains meet on a met2 band (D1) between the two rows. MP sits to the right of M4 in an n-well of its own inside the same ring, its drains down on the D1 band and its sources on a met2 bar that rises on met3 to the VDD rail. M4's drains rise to the OUT band above the ring, where RL's lower heads land.
+The gain stage sits on the left in one substrate ring. M1 is one row of fingers along the bottom of the ring. Its diffusion is split into islands of two fingers that share a drain, so that each finger has a source column of its own, and the two source columns that face each other across a split share their metal. The sources rise along their whole length to met2 and to a met3 plate over the row. A met4 plate covers the whole gain ring and is tied to the met3 plate and to the ring's lower side, and the VSS label sits on it at the centre of the row. The drains rise at their upper end to the met2 band D1, which lies between the gate frames of M1 and M4 and carries met3 over its whole length.
 
-Every transistor row has its gates contacted at both ends. Each gate end has two poly contacts on a poly bar, and the two met1 straps above and below the row are joined at both sides into one frame. Source and drain columns reach met2 only at the end that faces their band, so that source and drain strips do not run side by side along the fingers, and the D1 band lies between the two gate frames rather than over them. M1's frame is RFIN, and the RFIN label sits on its left side.
+M1's gate frame is a met1 strap above and below the row, joined at both ends and by a joiner at the centre of the row, where the row is split in two halves. The lower strap and the centre joiner carry met2 as well, because no source or drain crosses them. The frame is fed at that centre joiner from the RFIN trunk, a band of met1, met2 and met3 between the ring's lower side and the lower strap, which leads to the lower head of RFB beside the ring. The RFIN label sits where the trunk meets the frame, so that the pin, RFB and the frame meet at one point.
 
-The feedback column and the buffer column stand to the right. Each has its sink (M3, MS) in a substrate ring at the bottom, and its follower (M2, MB) above it in an isolated p-well: a deep n-well with an n-well ring tied to VDD and a p-tap ring tied to the follower's source. The sink drains, the follower sources and the body ring meet on a met2 bus between them, which is FS in the feedback column and RFOUT in the buffer column. The followers' drains rise through the rings to the VDD rail. RFB stands between the gain ring and the feedback column, with RFIN reaching its lower head on met2 and met3 from M1's gate frame and its upper head reaching FS on met3. RB and RBB stand beside their followers. The coupling capacitors CC and CB sit above the VDD rail, with OUT reaching their top plates on met4 and the follower gates reaching their bottom plates on met2.
+M4 is drawn as eight segments spread along M1 from its left end to MP's n-well, with one gate frame joined in every gap between segments. Its sources drop to D1 and its drains rise to the OUT band above the ring, which has met2 and met3 over the length of M4. RL stands on the OUT band over the middle of M4, with its lower heads on the band, and OUT rises on met4 beside RL's last strip. MP sits at the right end of M4's level in an n-well of its own inside the same ring, its drains down on D1 and its sources on a met2 bar that rises on met3 to the VDD rail. VG2B leaves M4's right joiner on met3, because met4 is VSS inside the gain ring, and turns to met4 outside the ring to pass FS on its way to RB.
+
+Every transistor row has its gates contacted at both ends. Each gate end has two poly contacts on a poly bar, and the met1 straps above and below the row are joined at both sides into one frame. Apart from M1's sources, source and drain columns reach met2 only at the end that faces their band, so that source and drain strips do not run side by side along the fingers.
+
+The feedback column and the buffer column stand to the right. Each has its sink (M3, MS) in a substrate ring at the bottom, and its follower (M2, MB) above it in an isolated p-well: a deep n-well with an n-well ring tied to VDD and a p-tap ring tied to the follower's source. The sink drains, the follower sources and the body ring meet on a met2 bus between them, which is FS in the feedback column and RFOUT in the buffer column. The followers' drains rise through the rings to the VDD rail. RFB stands between the gain ring and the feedback column, with its upper head reaching FS on met3. RB and RBB stand beside their followers. The coupling capacitors CC and CB sit above the VDD rail, with OUT reaching their top plates on met4 and the follower gates reaching their bottom plates on met2.
 
 RL and RFB are unit res_high_po strips of 5.73 um with one dummy strip on each side, whose heads are tied together and to VSS so that LVS drops them.
+
+Note that the via3 fields of the VSS plates and the via and via2 fields of RFIN's frame and trunk are drawn with cuts further apart than the least spacing. Magic merges a field at the least spacing into one contact, which in the extraction with wiring resistance joins the two metals at a single node.
 
 Sizes
 -----
 
-Every device size is in the table SIZES at the top of layout/lna_core.py, copied from the subcircuits in spice/. A size change in spice/ must be made in that table too, and LVS fails until both agree. The drawing follows the table: ring, band and rail positions are computed from the row widths and heights.
+layout/lna_core.py reads every device size from the subcircuits in spice/lna_gain.spice, spice/lna_fb.spice and spice/lna_buf.spice, so that a size is written only in the schematic. A transistor gives its finger width as w/nf, its length and its number of fingers. A res_high_po gives its width from the model name (0p35 or 5p73) and its length, and strips of one resistor that differ only in a trailing number, such as RL1 to RL4, are drawn as strips in parallel. A MIM capacitor gives its width and length. A size that cannot be read, a device that the script does not draw, or a drawn device missing from the schematic stops the script with an error. The ring, band and rail positions are computed from the row widths and heights. The drawing reads as follows for the present schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - Kind
-     - Size in the table
+     - Size
      - Place
    * - M1
      - nfet_01v8
-     - 128 fingers of 5 um, L 0.15 um
-     - gain ring, bottom row
+     - 256 fingers of 2.5 um, L 0.15 um
+     - gain ring, bottom row in islands of two fingers
    * - M4
      - nfet_01v8
-     - 48 fingers of 5 um, L 0.15 um
-     - gain ring, above M1
+     - 96 fingers of 2.5 um, L 0.15 um
+     - gain ring, eight segments along M1
    * - MP
      - pfet_01v8
      - 12 fingers of 8 um, L 0.4 um
-     - gain ring, own n-well
+     - gain ring, own n-well at the right end of M4
    * - RL
      - res_high_po_5p73
      - 4 strips of L 4.4 um in parallel
-     - above the gain ring
+     - above the gain ring, over the middle of M4
    * - M2
      - nfet_01v8_lvt
      - 25 fingers of 5 um, L 0.25 um
@@ -58,7 +64,7 @@ Every device size is in the table SIZES at the top of layout/lna_core.py, copied
    * - RFB
      - res_high_po_5p73
      - 1 strip of L 4.1 um
-     - beside the gain ring
+     - beside the gain ring, lower head on the RFIN trunk
    * - RB
      - res_high_po_0p35
      - L 4.2 um
@@ -99,17 +105,17 @@ Each port is labelled on metal in the top cell.
      - met3
      - VDD rail
    * - VSS
-     - met2
-     - VSS band under M1, joined to the met3 rail under all three rings
+     - met4
+     - centre of M1's row, on the plate over the gain ring, which joins the met3 rail under the other two rings
    * - RFIN
-     - met1
-     - left side of M1's gate frame
+     - met2
+     - centre of M1's gate frame, where the trunk to RFB meets it
    * - RFOUT
      - met2
      - bus between MS and MB
    * - VG2B
      - met1
-     - left side of M4's gate frame, which reaches RB on met4
+     - left side of M4's gate frame, which reaches RB on met3 and met4
    * - VBP
      - met1
      - left side of MP's gate frame

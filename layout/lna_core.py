@@ -1,28 +1,86 @@
 import math
 import os
+import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# device sizes as in spice/lna_gain.spice, lna_fb.spice and lna_buf.spice
-# transistors: kind, finger width, length, fingers
-# resistors: width, length, strips in parallel
-# capacitors: width, length
-SIZES = {
-    "M1": ("nfet", 5.0, 0.15, 128),
-    "M4": ("nfet", 5.0, 0.15, 48),
-    "MP": ("pfet", 8.0, 0.4, 12),
-    "M2": ("nfet_lvt", 5.0, 0.25, 25),
-    "M3": ("nfet", 10.0, 1.0, 6),
-    "MB": ("nfet_lvt", 5.0, 0.15, 30),
-    "MS": ("nfet", 5.0, 1.0, 15),
-    "RL": (5.73, 4.4, 4),
-    "RFB": (5.73, 4.1, 1),
-    "RB": (0.35, 4.2, 1),
-    "RBB": (0.35, 18.0, 1),
-    "CC": (16.0, 16.0),
-    "CB": (16.0, 16.0),
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATICS = [ROOT / "spice" / name for name in ("lna_gain.spice", "lna_fb.spice", "lna_buf.spice")]
+DRAWN = ("M1", "M4", "MP", "RL", "M2", "M3", "RFB", "RB", "CC", "MB", "MS", "RBB", "CB")
+
+MOS_KINDS = {
+    "sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt",
+    "sky130_fd_pr__pfet_01v8": "pfet",
 }
+RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)$")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class SizeError(Exception):
+    pass
+
+
+def instances(path):
+    """Device lines of one schematic file as (name, model, parameters), continuations joined."""
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if not fields[0].upper().startswith("X"):
+            continue
+        words = [field for field in fields[1:] if "=" not in field]
+        parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        yield fields[0][1:], words[-1], parameters
+
+
+def number(parameters, key, name):
+    try:
+        return float(parameters[key])
+    except (KeyError, ValueError):
+        raise SizeError(f"{name} has no readable {key}") from None
+
+
+def read_sizes(paths=SCHEMATICS):
+    """Device sizes from the schematic. Transistors give kind, finger width, length and fingers,
+    resistors width, length and strips in parallel, capacitors width and length. Resistor
+    strips are named by the device with its trailing digits dropped, as RL1 to RL4 make RL."""
+    sizes, strips = {}, {}
+    for path in paths:
+        for name, model, parameters in instances(path):
+            if "m" in parameters:
+                raise SizeError(f"{name} has m=, which the drawing does not repeat")
+            if model in MOS_KINDS:
+                fingers = number(parameters, "nf", name)
+                if fingers < 1 or fingers != int(fingers):
+                    raise SizeError(f"{name} has nf={fingers:g}")
+                width = number(parameters, "w", name) / fingers
+                sizes[name] = (MOS_KINDS[model], round(width, 3), number(parameters, "l", name), int(fingers))
+            elif RESISTOR.match(model):
+                whole, fraction = RESISTOR.match(model).groups()
+                group = re.sub(r"\d+$", "", name)
+                strip = (float(f"{whole}.{fraction}"), number(parameters, "l", name))
+                strips.setdefault(group, []).append(strip)
+            elif model == MIM:
+                sizes[name] = (number(parameters, "w", name), number(parameters, "l", name))
+            else:
+                raise SizeError(f"{name} is a {model}, which the drawing has no device for")
+    for group, group_strips in strips.items():
+        if len(set(group_strips)) > 1:
+            raise SizeError(f"the strips of {group} differ in size")
+        sizes[group] = (*group_strips[0], len(group_strips))
+    if set(sizes) != set(DRAWN):
+        missing = ", ".join(sorted(set(DRAWN) - set(sizes))) or "none"
+        extra = ", ".join(sorted(set(sizes) - set(DRAWN))) or "none"
+        raise SizeError(f"the schematic's devices do not match the drawing: missing {missing}, not drawn {extra}")
+    return sizes
+
 
 GDS = "build/layout/lna_core.gds"
 
@@ -46,6 +104,8 @@ STACK = ["li", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 
 SD = 0.33        # source or drain column between two gates, contact plus 0.08 to each gate
+GAP = 0.27       # diffusion spacing
+SOURCE = SD + GAP + SD   # source column between two diffusion islands
 BAR = 0.67       # gate bar, two rows of licons with 0.08 above and below
 BAR_GAP = 0.21   # diffusion edge to gate bar
 HEAD = 2.08      # res_high_po head length beyond poly.res
@@ -86,13 +146,15 @@ class Drawing:
         rows = int(math.floor((y2 - y1 - 2 * along + space) / (size + space) + 1e-6))
         if columns < 1 or rows < 1:
             raise ValueError(f"no {cut} fits in {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}")
-        left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-        bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
+        # the field is placed in whole grid steps of 5 nm, so that no cut grows or shrinks
+        left = 5 * round(um((x1 + x2 - columns * size - (columns - 1) * space) / 2) / 5)
+        bottom = 5 * round(um((y1 + y2 - rows * size - (rows - 1) * space) / 2) / 5)
+        shapes = self.cell.shapes(self.index[cut])
         for i in range(columns):
             for j in range(rows):
-                x = left + i * (size + space)
-                y = bottom + j * (size + space)
-                self.box(cut, x, y, x + size, y + size)
+                x = left + i * um(size + space)
+                y = bottom + j * um(size + space)
+                shapes.insert(db.Box(x, y, x + um(size), y + um(size)))
 
     def stack(self, bottom, top, x1, y1, x2, y2):
         """Metal from layer bottom up to layer top over one box, with the cuts between."""
@@ -119,56 +181,85 @@ class Drawing:
             self.cuts(cut, x1, y1 + width + 0.1, x1 + width, y2 - width - 0.1, (0.085, 0.15))
             self.cuts(cut, x2 - width, y1 + width + 0.1, x2, y2 - width - 0.1, (0.085, 0.15))
 
-    def mos_row(self, x0, y0, kind, w, l, nf, strap=0.6, side=0.5):
+    def mos_row(self, x0, y0, kind, w, l, nf, strap=0.6, side=0.5, parts=None, spread=None, source=SD):
         """One row of nf gates of width w and length l, source and drain columns on met1,
         each gate contacted at both ends to met1 straps that are joined on both sides of the
-        row. Returns the geometry."""
-        pitch = l + SD
-        right = x0 + nf * pitch + SD
+        row. parts splits the row into segments spread apart, with a joiner of the straps in
+        each gap. With source set to SOURCE the diffusion is split into islands of two
+        fingers, and the two sources facing each other across the split share their metal.
+        Returns the geometry."""
+        parts = parts or [nf]
+        spread = spread if spread is not None else 0.3 + side
+        if sum(parts) != nf or min(parts) < 1 or spread < 0.3 + side - 1e-9:
+            raise ValueError(f"cannot split {nf} fingers as {parts} with gaps of {spread:.3f}")
         top = y0 + w
-        columns = [x0 + i * pitch + SD / 2 for i in range(nf + 1)]
-        gates = [x0 + SD + i * pitch + l / 2 for i in range(nf)]
+        columns, parity, widths, gates, joiners = [], [], [], [], []
+        left = x0
+        for number, part in enumerate(parts):
+            segment, islands = [], [left]
+            x = left
+            for i in range(part + 1):
+                width = source if i % 2 == 0 and 0 < i < part else SD
+                if width > SD:
+                    islands += [x + SD, x + SD + GAP]
+                columns.append(x + width / 2)
+                parity.append(i % 2)
+                widths.append(width)
+                x += width
+                if i < part:
+                    segment.append(x + l / 2)
+                    x += l
+            right = x
+            gates += segment
+            islands.append(right)
 
-        # diffusion, implant, threshold marker
-        self.box("diff", x0, y0, right, top)
-        implant = "psdm" if kind.startswith("pfet") else "nsdm"
-        self.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
-        if kind.endswith("lvt"):
-            self.box("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+            # diffusion, implant, threshold marker
+            for start, end in zip(islands[::2], islands[1::2]):
+                self.box("diff", start, y0, end, top)
+            implant = "psdm" if kind.startswith("pfet") else "nsdm"
+            self.box(implant, left - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+            if kind.endswith("lvt"):
+                self.box("lvtn", left - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
 
-        # gates and the two bars
-        bar_left, bar_right = gates[0] - 0.25, gates[-1] + 0.25
-        for x in gates:
-            self.box("poly", x - l / 2, y0 - BAR_GAP, x + l / 2, top + BAR_GAP)
-        for y in (top + BAR_GAP, y0 - BAR_GAP - BAR):
-            self.box("poly", bar_left, y, bar_right, y + BAR)
-            self.box("li", bar_left, y, bar_right, y + BAR)
-            self.box("npc", gates[0] - 0.185, y - 0.02, gates[-1] + 0.185, y + BAR + 0.02)
-            for x in gates:
-                for row in (y + 0.08, y + BAR - 0.25):
-                    self.box("licon", x - 0.085, row, x + 0.085, row + 0.17)
-            mcon_pitch = max(pitch, 0.36)
-            count = int(math.floor((gates[-1] - gates[0]) / mcon_pitch + 1e-6)) + 1
-            for i in range(count):
-                x = gates[0] + i * mcon_pitch
-                self.box("mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+            # gates and the two bars
+            bar_left, bar_right = segment[0] - 0.25, segment[-1] + 0.25
+            for x in segment:
+                self.box("poly", x - l / 2, y0 - BAR_GAP, x + l / 2, top + BAR_GAP)
+            for y in (top + BAR_GAP, y0 - BAR_GAP - BAR):
+                self.box("poly", bar_left, y, bar_right, y + BAR)
+                self.box("li", bar_left, y, bar_right, y + BAR)
+                self.box("npc", segment[0] - 0.185, y - 0.02, segment[-1] + 0.185, y + BAR + 0.02)
+                for x in segment:
+                    for row in (y + 0.08, y + BAR - 0.25):
+                        self.box("licon", x - 0.085, row, x + 0.085, row + 0.17)
+                for x in segment:
+                    self.box("mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+            if number < len(parts) - 1:
+                middle = right + spread / 2
+                joiners.append((middle - side / 2, middle + side / 2))
+            left = right + spread
+        right = left - spread
         outer_left, outer_right = x0 - 0.15 - side, right + 0.15 + side
+        joiners = [(outer_left, outer_left + side)] + joiners + [(outer_right - side, outer_right)]
         strap_top = (top + BAR_GAP - 0.01, top + BAR_GAP - 0.01 + strap)
         strap_bottom = (y0 - BAR_GAP + 0.01 - strap, y0 - BAR_GAP + 0.01)
         self.box("met1", outer_left, strap_top[0], outer_right, strap_top[1])
         self.box("met1", outer_left, strap_bottom[0], outer_right, strap_bottom[1])
-        self.box("met1", outer_left, strap_bottom[0], outer_left + side, strap_top[1])
-        self.box("met1", outer_right - side, strap_bottom[0], outer_right, strap_top[1])
+        for x1, x2 in joiners:
+            self.box("met1", x1, strap_bottom[0], x2, strap_top[1])
 
         # source and drain columns
-        for x in columns:
-            self.box("li", x - 0.085, y0, x + 0.085, top)
-            self.cuts("licon", x - 0.085, y0, x + 0.085, top, (0, 0.08))
-            self.box("met1", x - 0.13, y0, x + 0.13, top)
-            self.cuts("mcon", x - 0.13, y0, x + 0.13, top, (0.04, 0.08))
-        return {"columns": columns, "gates": gates, "left": x0, "right": right, "bottom": y0,
-                "top": top, "strap_top": strap_top, "strap_bottom": strap_bottom,
-                "outer": (outer_left, outer_right), "bar": (bar_left, bar_right)}
+        for x, width in zip(columns, widths):
+            half = width / 2 - 0.08
+            contacts = [x] if width == SD else [x - (SD + GAP) / 2, x + (SD + GAP) / 2]
+            for contact in contacts:
+                self.cuts("licon", contact - 0.085, y0, contact + 0.085, top, (0, 0.08))
+                self.cuts("mcon", contact - 0.085, y0, contact + 0.085, top, (0, 0.08))
+            self.box("li", x - half, y0, x + half, top)
+            self.box("met1", x - half - 0.045, y0, x + half + 0.045, top)
+        return {"columns": columns, "parity": parity, "widths": widths, "gates": gates, "left": x0, "right": right,
+                "bottom": y0, "top": top, "strap_top": strap_top, "strap_bottom": strap_bottom,
+                "outer": (outer_left, outer_right), "joiners": joiners}
 
     def column_met2(self, row, index, y_to, reach=1.4):
         """Takes one source or drain column up to met2 at its end nearest y_to and runs met2
@@ -242,6 +333,13 @@ SIDE = 0.5       # strap joiner width
 FRAME_X = 0.15 + SIDE                   # diffusion edge to the outer edge of the gate frame
 FRAME_BELOW = BAR_GAP - 0.01 + STRAP    # diffusion bottom to the frame bottom
 FRAME_ABOVE = BAR_GAP - 0.01 + STRAP
+RAIL = 0.8       # VSS rail along the gain ring's lower side
+TRUNK = 2.0      # RFIN trunk from M1's frame to RFB
+M1_STRAP = 2.0   # M1's gate straps
+M1_SIDE = 1.0    # M1's strap joiners, one of them at the row's centre
+D1 = 2.0         # band of M1's drains and M4's sources
+REACH = 1.1      # source or drain window at one end of a 2.5 um finger
+M4_SEGMENTS = 8
 
 
 def row_width(size):
@@ -260,7 +358,7 @@ def place_row(d, left, bottom, size):
 
 
 def columns(row, parity):
-    return [i for i in range(len(row["columns"])) if i % 2 == parity]
+    return [i for i, each in enumerate(row["parity"]) if each == parity]
 
 
 def middle(box):
@@ -363,41 +461,85 @@ def draw(sizes):
     d = Drawing("lna_core")
     inner = RING + CLEAR
 
-    # gain stage: M1, M4 above it, MP in an n-well to the right of M4, one substrate ring
-    m1 = place_row(d, inner, 2.0, sizes["M1"])
-    m4_bottom = m1["strap_top"][1] + 2.0
-    m4 = place_row(d, inner, m4_bottom, sizes["M4"])
-    mp_block = row_width(sizes["MP"]) + 2 * (CLEAR + RING + 0.2)
-    ring_inner_right = max(inner + row_width(sizes["M1"]) + CLEAR,
-                           inner + row_width(sizes["M4"]) + 1.5 + mp_block + 0.7)
+    # gain stage: M1 at the bottom, M4 in segments along it, MP in an n-well at M4's right,
+    # one substrate ring, with the RFIN trunk between the ring's lower side and M1's frame
+    trunk = (RAIL + 0.2, RAIL + 0.2 + TRUNK)
+    m1_kind, m1_width, m1_length, m1_fingers = sizes["M1"]
+    halves = [m1_fingers // 2, m1_fingers - m1_fingers // 2]
+    m1_frame = trunk[1] + 0.3
+    m1 = d.mos_row(inner + 0.15 + M1_SIDE, m1_frame + M1_STRAP + BAR_GAP - 0.01, m1_kind, m1_width,
+                   m1_length, m1_fingers, M1_STRAP, M1_SIDE, halves, source=SOURCE)
+    ring_inner_right = m1["outer"][1] + CLEAR
+    gain_right = ring_inner_right + RING
+    centre = sum(m1["joiners"][1]) / 2
+
+    d1 = (m1["strap_top"][1] + 0.3, m1["strap_top"][1] + 0.3 + D1)
+    m4_bottom = d1[1] + 0.3
     mp_left = ring_inner_right - 0.7 - 0.2 - RING - CLEAR - row_width(sizes["MP"])
     mp = place_row(d, mp_left, m4_bottom + 0.6, sizes["MP"])
     mp_ring = (mp_left - CLEAR - RING, mp["strap_bottom"][0] - CLEAR - RING,
                mp["outer"][1] + CLEAR + RING, mp["strap_top"][1] + CLEAR + RING)
     d.ring(*mp_ring, RING, "n")
     d.box("nwell", mp_ring[0] - 0.2, mp_ring[1] - 0.2, mp_ring[2] + 0.2, mp_ring[3] + 0.2)
+
+    # M4's segments spread evenly from M1's left end up to MP's well
+    m4_kind, m4_width, m4_length, m4_fingers = sizes["M4"]
+    segments = [m4_fingers // M4_SEGMENTS + (1 if i < m4_fingers % M4_SEGMENTS else 0)
+                for i in range(M4_SEGMENTS)]
+    m4_span = (mp_ring[0] - 0.2 - 1.5) - inner - 2 * FRAME_X
+    m4_spread = (m4_span - m4_fingers * (m4_length + SD) - M4_SEGMENTS * SD) / (M4_SEGMENTS - 1)
+    m4_spread = math.floor(m4_spread * 100) / 100
+    m4 = d.mos_row(inner + FRAME_X, m4_bottom + FRAME_BELOW, m4_kind, m4_width, m4_length, m4_fingers,
+                   STRAP, SIDE, segments, m4_spread)
     gain_top = max(m4["strap_top"][1] + CLEAR, mp_ring[3] + 0.2 + 0.5) + RING
-    gain_right = ring_inner_right + RING
     d.ring(0, 0, gain_right, gain_top, RING, "p")
+    d.box("met4", 0, 0, gain_right, gain_top - 0.1)
 
-    # M1 sources to the substrate band, which is VSS
+    # VSS: M1 sources up to a met3 plate over the row, under the met4 plate that covers the
+    # whole gain ring, and the label at the row's centre
     for i in columns(m1, 0):
-        d.column_met2(m1, i, 0.5)
-    d.box("met2", 0, 0, gain_right, 1.8)
+        x = m1["columns"][i]
+        half = max(0.15, m1["widths"][i] / 2 - 0.035)
+        window = (m1["bottom"], m1["top"])
+        d.cuts("via", x - half, window[0], x + half, window[1], (0.055, 0.1))
+        d.box("met2", x - half, window[0], x + half, window[1])
+        d.cuts("via2", x - half, window[0], x + half, window[1], (0.05, 0.085))
+    plate = (0, m1["bottom"] - 0.1, gain_right, m1["top"] + 0.065)
+    d.box("met2", 0, 0, gain_right, RAIL)
     d.cuts("via", 0, 0, gain_right, RING)
-    d.cuts("via2", 0, 0, gain_right, 1.8)
-    d.label("met2", "VSS", gain_right / 2, 0.9)
+    d.cuts("via2", 0, 0, gain_right, RAIL)
+    d.box("met3", *plate)
+    d.box("met3", 0, 0, gain_right, RAIL)
+    # Magic merges a via3 field at the least spacing into one contact, which joins the two
+    # plates at a single node of the resistance extraction, so these cuts stand 1 um apart.
+    # The via and via2 fields of RFIN's frame and trunk are spaced out for the same reason.
+    d.cuts("via3", *plate, (0.1, 0.1), 1.0)
+    d.cuts("via3", 0, 0, gain_right, RAIL, (0.1, 0.1), 1.0)
+    d.label("met4", "VSS", centre, (m1["strap_bottom"][1] + plate[3]) / 2)
 
-    # D1: M1 drains, M4 sources and MP drains on one met2 band, which lies between the
-    # two gate frames so that it overlaps neither RFIN nor VG2B
-    d1 = (m1["strap_top"][1] + 0.3, m4["strap_bottom"][0] - 0.3)
+    # RFIN: M1's frame carries met2 along its lower strap and over its centre joiner, and is
+    # fed at its centre from the trunk, which leads to RFB's lower head
+    bottom_strap = (m1["outer"][0], m1["strap_bottom"][0], m1["outer"][1], m1["strap_bottom"][1])
+    d.box("met2", *bottom_strap)
+    d.cuts("via", bottom_strap[0], bottom_strap[1], bottom_strap[2], m1["strap_bottom"][1] - BAR - 0.1, None, 0.2)
+    feed = m1["joiners"][1]
+    d.box("met2", feed[0], m1["strap_bottom"][0], feed[1], m1["strap_top"][1])
+    d.cuts("via", feed[0], m1["strap_top"][0], feed[1], m1["strap_top"][1])
+    d.cuts("via", feed[0], m1["strap_bottom"][1] + 0.1, feed[1], m1["strap_top"][0] - 0.1)
+    neck = (feed[0], trunk[0], feed[1], m1["strap_bottom"][0])
+    d.box("met1", *neck)
+    d.box("met2", *neck)
+    d.label("met2", "RFIN", centre, (trunk[1] + m1["strap_bottom"][0]) / 2)
+
+    # D1: M1 drains, M4 sources and MP drains on one met2 band between the two gate frames,
+    # with met3 over it
     for i in columns(m1, 1):
-        d.column_met2(m1, i, d1[1] - 0.2)
+        d.column_met2(m1, i, d1[1] - 0.2, REACH)
     for i in columns(m4, 0):
-        d.column_met2(m4, i, d1[0] + 0.2)
+        d.column_met2(m4, i, d1[0] + 0.2, REACH)
     for i in columns(mp, 1):
         d.column_met2(mp, i, d1[0] + 0.2)
-    d.box("met2", inner, d1[0], ring_inner_right, d1[1])
+    d.stack("met2", "met3", inner, d1[0], ring_inner_right, d1[1])
 
     # MP sources to a met2 bar over the n-well ring's top side, then up on met3
     mp_bar = (mp_ring[3] - RING - 0.3, mp_ring[3] + 0.36)
@@ -407,35 +549,38 @@ def draw(sizes):
     d.cuts("via", mp_ring[0], mp_ring[3] - RING, mp_ring[2], mp_ring[3], (0.1, 0.085))
     d.cuts("via2", mp_ring[0], mp_bar[0], mp_ring[2], mp_bar[1])
 
-    # OUT: M4 drains up to a band above the ring, RL on it, met4 up beside the last strip
+    # OUT: M4 drains up to a band above the ring, RL on it over M4's middle, met4 up beside
+    # the last strip
     out_band = (gain_top + 0.3, gain_top + 1.8)
     for i in columns(m4, 1):
-        d.column_met2(m4, i, out_band[0] + 0.2)
+        d.column_met2(m4, i, out_band[0] + 0.2, REACH)
     rl_width, rl_length, rl_strips = sizes["RL"]
-    rl, rl_dummies, _ = resistor_bank(d, inner, out_band[0] + 0.5, rl_width, rl_length, rl_strips)
+    rl_left = (m4["outer"][0] + m4["outer"][1]) / 2 - ((rl_strips + 2) * (rl_width + 0.8) - 0.8) / 2
+    rl, rl_dummies, _ = resistor_bank(d, rl_left, out_band[0] + 0.5, rl_width, rl_length, rl_strips)
     for heads in rl:
         box = heads[0]
         d.cuts("via", box[0], max(box[1], out_band[0]), box[2], min(box[3], out_band[1]))
     for box in rl_dummies:
         d.box("met1", box[0], gain_top - RING, box[2], box[1] + 0.5)
     out_riser = (rl[-1][0][2] + 0.5, rl[-1][0][2] + 2.5)
-    d.box("met2", inner, out_band[0], out_riser[1], out_band[1])
-    d.stack("met2", "met4", out_riser[0], out_band[0], out_riser[1], out_band[1])
+    d.stack("met2", "met3", m4["outer"][0], out_band[0], m4["outer"][1], out_band[1])
+    d.stack("met3", "met4", out_riser[0], out_band[0], out_riser[1], out_band[1])
 
-    # feedback resistor beside the gain ring; RFIN reaches its lower head on met2 and met3
+    # feedback resistor beside the gain ring, its lower head on the RFIN trunk
     rfb_width, rfb_length, rfb_strips = sizes["RFB"]
     rfb_left = gain_right + 1.2
-    rfb, rfb_dummies, rfb_right = resistor_bank(d, rfb_left, m1["bottom"] - 1.0, rfb_width, rfb_length, rfb_strips)
+    rfb, rfb_dummies, rfb_right = resistor_bank(d, rfb_left, trunk[0], rfb_width, rfb_length, rfb_strips)
     for box in rfb_dummies:
         d.box("met1", box[0], 0.2, box[2], box[3])
-        d.stack("met1", "met3", box[0], 0.2, box[2], 1.6)
+        d.stack("met1", "met3", box[0], 0.2, box[2], RAIL)
     head = rfb[0][0]
-    # the route stops short of RFB's upper head, which a short RFB brings down beside M1
-    route = (m1["outer"][1] - 0.35, m1["bottom"], head[2], min(m1["top"], rfb[0][1][1] - 0.45))
-    d.stack("met2", "met3", *route)
-    d.cuts("via", route[0], route[1], m1["outer"][1], route[3], (0.1, 0.1))
-    d.cuts("via", head[0], route[1], head[2], head[3])
-    d.label("met1", "RFIN", m1["outer"][0] + SIDE / 2, (m1["bottom"] + m1["top"]) / 2)
+    trunk_top = (trunk[0] + 1.1, plate[1] - 0.3)
+    d.box("met1", feed[0], trunk[0], ring_inner_right - 0.2, trunk[1])
+    d.box("met2", feed[0], trunk[0], head[2], trunk[1])
+    d.box("met3", feed[0], trunk_top[0], head[2], trunk_top[1])
+    d.cuts("via", feed[0], trunk[0], ring_inner_right - 0.2, trunk[1], None, 0.2)
+    d.cuts("via2", feed[0], trunk_top[0], head[2], trunk[1], None, 0.25)
+    d.cuts("via", head[0], max(head[1], trunk[0]), head[2], min(head[3], trunk[1]))
 
     # feedback and buffer columns
     fb_left = rfb_right + 2.5
@@ -458,7 +603,8 @@ def draw(sizes):
     d.box("met3", head[0], fb["mid"][0], fb_left + 2.0, fb["mid"][1])
     d.cuts("via2", fb_left, fb["mid"][0], fb_left + 2.0, fb["mid"][1])
 
-    # RB beside the follower well, fed from M4's gate frame on met4
+    # RB beside the follower well, fed from M4's gate frame on met3 inside the gain ring,
+    # where met4 is VSS, and on met4 past FS
     rb_width, rb_length, _ = sizes["RB"]
     rb_x = fb_left - 1.6
     rb_y = m4["strap_top"][1] - 0.2
@@ -466,10 +612,13 @@ def draw(sizes):
     pad = (rb_x - 1.2, rb[0][1], rb[0][2], rb[0][3])
     d.box("met1", *pad)
     d.stack("met1", "met4", pad[0], pad[1], pad[0] + 1.0, pad[3])
-    joiner = (m4["outer"][1] - SIDE, d1[1] + 0.4, m4["outer"][1], m4["strap_top"][1])
-    d.stack("met1", "met4", *joiner)
-    d.box("met4", joiner[0], pad[1], pad[0] + 1.0, pad[1] + 1.0)
-    d.box("met4", joiner[0], joiner[3] - 1.0, joiner[2], pad[1] + 1.0)
+    joiner = (m4["outer"][1] - SIDE, m4["strap_bottom"][0], m4["outer"][1], m4["strap_top"][1])
+    turn = gain_right + 0.5
+    d.stack("met1", "met3", *joiner)
+    d.box("met3", joiner[0], pad[1], turn + 1.0, pad[1] + 1.0)
+    d.box("met3", joiner[0], joiner[3] - 1.0, joiner[2], pad[1] + 1.0)
+    d.stack("met3", "met4", turn, pad[1], turn + 1.0, pad[1] + 1.0)
+    d.box("met4", turn, pad[1], pad[0] + 1.0, pad[1] + 1.0)
     d.label("met1", "VG2B", m4["outer"][0] + SIDE / 2, sum(m4["strap_top"]) / 2)
     d.label("met1", "VBP", mp["outer"][0] + SIDE / 2, sum(mp["strap_top"]) / 2)
 
@@ -482,7 +631,7 @@ def draw(sizes):
     rail = max(rl[0][1][3], rb[1][3], rbb[1][3], fb["well"][3] + 0.4, buf["well"][3] + 0.4) + 0.6
     rail = (rail, rail + 2.5)
     d.box("met3", 0, rail[0], right, rail[1])
-    d.box("met3", 0, 0, right, 1.8)
+    d.box("met3", gain_right, 0, right, 1.8)
     d.label("met3", "VDD", right - 1.0, sum(rail) / 2)
     for heads in rl:
         box = heads[1]
@@ -518,7 +667,11 @@ def draw(sizes):
 
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else GDS
-    draw(SIZES).write(path)
+    try:
+        sizes = read_sizes()
+    except (OSError, SizeError) as error:
+        sys.exit(f"lna_core: {error}")
+    draw(sizes).write(path)
 
 
 if __name__ == "__main__":

@@ -86,7 +86,7 @@ CORE_GDS = build/layout/lna_core.gds
 
 .PHONY: layout layout-plot
 
-$(CORE_GDS): layout/lna_core.py
+$(CORE_GDS): layout/lna_core.py spice/lna_gain.spice spice/lna_fb.spice spice/lna_buf.spice
 	$(PYTHON) layout/lna_core.py
 
 layout: $(CORE_GDS) $(COSIM_LIB)

@@ -47,7 +47,7 @@ layout/lna_core.py reads every device size from the subcircuits in spice/lna_gai
      - gain ring, eight segments along M1
    * - MP
      - pfet_01v8
-     - 12 fingers of 8 um, L 0.4 um
+     - 24 fingers of 8 um, L 0.4 um
      - gain ring, own n-well at the right end of M4
    * - RL
      - res_high_po_5p73

@@ -1,14 +1,5 @@
 * board and mixer around the IP, for every bench
 
-* M1's gate resistance and the RFIN wiring, which the capacitance-only extraction of the core
-* leaves out. The gate is Rsh Wf / (12 L nf) with both ends contacted, entered 1.3 times because
-* its noise counts that much more inside the feedback loop. The wiring is the 1.51 ohm that
-* layout/wiring.py reads from the core's extraction with resistance. Both are estimates.
-.subckt gate_resistance outside pin
-.param sheet=48.2 finger=5 length=0.15 fingers=128 wiring=1.51
-rgate outside pin {1.3*sheet*finger/(12*length*fingers) + wiring}
-.ends gate_resistance
-
 * 50 ohm source and the board's 15 pF DC block
 .subckt board_input source pin noisy=1
 rsource source board 50 noisy={noisy}

@@ -40,6 +40,8 @@ vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input
 xload rfout mix mixer_load
 
+.options klu
+
 .control
 ac lin 1 2.44g 2.44g
 let gain_db = db(v(mix)/v(rf_pin))

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from ngspice_run import (NOISELESS_PORTS, calibrate, held, need, preamble, signoff_folders,
-                         simulate, write_sparameters)
+from ngspice_run import (NOISELESS_PORTS, calibrate, held, need, preamble, report_cpu,
+                         signoff_folders, simulate, write_sparameters)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from noise_figure import noise_factor, read_inoise  # noqa: E402
@@ -17,6 +17,7 @@ from wrdata import read_table  # noqa: E402
 
 CENTRE = 2.44e9
 
+# KLU does not support .noise, so the default solver serves it alone
 SWEEP = """almada_lna frequency bench, held code
 {preamble}
 {held}
@@ -30,7 +31,9 @@ let gain = v(mix)/v(rf_pin)
 set wr_singlescale
 set wr_vecnames
 wrdata gain.txt gain
+option sparse
 noise v(mix) vrf dec 50 0.5g 6g
+option klu
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -103,6 +106,7 @@ def main():
     print(f"band_high_ghz = {band[1] / 1e9:.3f}")
     print(f"bandwidth_ghz = {(band[1] - band[0]) / 1e9:.3f}")
     print(f"nf_below_3db_points = {int(np.count_nonzero(nf_db < 3))}")
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -4,12 +4,12 @@ with the small-signal parameters of M1, the follower, the buffer and the loads a
 and sets them against the simulated values. It needs the core's schematic (--schematic)."""
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
-from ngspice_run import calibrate, held, need, preamble, signoff_folders, simulate
+from ngspice_run import (calibrate, gate_estimate, held, need, preamble, report_cpu,
+                         schematic_element, signoff_folders, simulate)
 
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
@@ -39,14 +39,12 @@ CAPACITORS = {
     "feedback_coupling": ("lna_fb", "XCC"),
     "buffer_coupling": ("lna_buf", "XCB"),
 }
-SIZES = ("w", "l", "nf")
 
 OPERATING_POINT = """almada_lna hand prediction, operating point and simulated gain at the held code
 {preamble}
 {held}
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
 .control
@@ -128,44 +126,18 @@ ac lin 1 {frequency:g} {frequency:g}
 """
 
 
-def schematic_element(root, cell, instance):
-    """The model and the w, l and nf of an instance in spice/CELL.spice, and its nodes."""
-    with open(os.path.join(root, "spice", cell + ".spice")) as handle:
-        for line in handle:
-            fields = line.split("$")[0].split()
-            if fields and fields[0] == instance:
-                model = [field for field in fields if field.startswith("sky130_fd_pr__")]
-                size = " ".join(field for field in fields if field.split("=")[0] in SIZES)
-                if len(model) != 1:
-                    sys.exit(f"hand: {instance} in spice/{cell}.spice names no single kit device")
-                return model[0], size, fields[1:fields.index(model[0])]
-    sys.exit(f"hand: spice/{cell}.spice has no {instance}")
-
-
 def load_strips(root):
     """How many strips of XRL1's kind lie in parallel from VDD to OUT in lna_gain."""
-    model, size, nodes = schematic_element(root, "lna_gain", "XRL1")
+    model, size, nodes = schematic_element(root, "lna_gain", "XRL1", "hand")
     count = 0
     with open(os.path.join(root, "spice", "lna_gain.spice")) as handle:
         for line in handle:
             fields = line.split("$")[0].split()
             if fields and fields[0].startswith("XRL"):
-                if schematic_element(root, "lna_gain", fields[0]) != (model, size, nodes):
+                if schematic_element(root, "lna_gain", fields[0], "hand") != (model, size, nodes):
                     sys.exit(f"hand: {fields[0]} in spice/lna_gain.spice differs from XRL1")
                 count += 1
     return count
-
-
-def gate_resistance(root):
-    """The estimate of benches/board.spice, from its parameter line and formula."""
-    with open(os.path.join(root, "benches", "board.spice")) as handle:
-        text = handle.read()
-    line = re.search(r"^\.subckt gate_resistance.*?^\.param (.*?)$", text, re.M | re.S)
-    if line is None or "1.3*sheet*finger/(12*length*fingers) + wiring" not in text:
-        sys.exit("hand: benches/board.spice no longer holds the gate-resistance estimate read here")
-    values = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", line.group(1))}
-    return (1.3 * values["sheet"] * values["finger"] / (12 * values["length"] * values["fingers"])
-            + values["wiring"])
 
 
 def reduce(matrix, kept):
@@ -263,7 +235,7 @@ def main():
     root, work = signoff_folders("hand")
     code = calibrate(root, work, "hand")["code"]
 
-    elements = {name: schematic_element(root, cell, instance)
+    elements = {name: schematic_element(root, cell, instance, "hand")
                 for name, (_, cell, instance) in DEVICES.items()}
     probes = []
     for name, (place, _, instance) in DEVICES.items():
@@ -287,7 +259,7 @@ def main():
     passives = ""
     for template, table in ((RESISTOR, RESISTORS), (CAPACITOR, CAPACITORS)):
         for name, (cell, instance) in table.items():
-            model, size, _ = schematic_element(root, cell, instance)
+            model, size, _ = schematic_element(root, cell, instance, "hand")
             passives += template.format(name=name, model=model, size=size)
     deck = SMALL_SIGNAL.format(
         header=os.environ["SIGNOFF_HEADER"], devices=devices, passives=passives,
@@ -303,7 +275,7 @@ def main():
     load_strip, rfb, rb, rbb, cc, cb = need(small, "hand", *RESISTORS, *CAPACITORS)
     parameters.update(rl=load_strip / load_strips(root), rfb=rfb, rb=rb, rbb=rbb, cc=cc, cb=cb)
 
-    stage, follower, divider, zpin = predict(parameters, gate_resistance(root))
+    stage, follower, divider, zpin = predict(parameters, gate_estimate(root, "hand"))
     gain = stage * follower * divider
     # the pin's impedance from its voltage behind the 1 V source, 50 ohm and the board's block
     pin = complex(pin_real, pin_imag)
@@ -338,6 +310,7 @@ def main():
     print(f"sim_zin_imag_ohm = {sim_zpin.imag:.1f}")
     print(f"hand_s11_db = {s11_db(zpin):.2f}")
     print(f"sim_s11_db = {s11_db(sim_zpin):.2f}")
+    report_cpu()
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-from ngspice_run import NOISELESS_PORTS, calibrate, held, need, preamble, signoff_folders, simulate
+from ngspice_run import (NOISELESS_PORTS, calibrate, held, need, preamble, report_cpu,
+                         signoff_folders, simulate)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from iip3 import amplitude, read_transient, uniform_step, window  # noqa: E402
@@ -40,7 +41,8 @@ SWEEP = """almada_lna model bench, code sweep
 
 # One code: gain and noise with the sensor off, then the replica outputs and reference
 # plates in the settle and the compare phase. The noise analysis leaves its spectrum as the
-# current plot, whose name does not follow the code.
+# current plot, whose name does not follow the code. KLU does not support .noise, so the
+# default solver serves it alone.
 STEP = """alterparam code={code}
 reset
 alter @vsense[dc] = 0
@@ -50,7 +52,9 @@ let gain = abs(v(mix)/v(rf_pin))
 let pin = abs(v(rf_pin)/v(rf_src))
 echo "result gain_{code} $&gain"
 echo "result pin_{code} $&pin"
+option sparse
 noise v(mix) vrf lin 1 {frequency} {frequency}
+option klu
 let density = inoise_spectrum
 echo "result inoise_{code} $&density"
 alter @vsense[dc] = {vdd}
@@ -69,12 +73,10 @@ TWO_TONE = """almada_lna model bench, two tones at code {code}
 vtone1 rf_src mid sin(0 {tone} {f1} 0 0 0)
 vtone2 mid 0 sin(0 {tone} {f2} 0 0 0)
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
 
-* the default tolerance leaves a numerical floor near the third-order products, and KLU
-* solves the extracted core's matrix about a fifth faster than the default solver
-.options reltol=1e-4 klu
+* the default tolerance leaves a numerical floor near the third-order products
+.options reltol=1e-4
 
 .control
 save v(mix) v(rf_pin)
@@ -192,6 +194,7 @@ def main():
     print(f"lsb_db = {20 * math.log10(above / a1):.3f}")
     print(f"nf_db = {10 * math.log10(noise_factor(rows[code]['inoise'] ** 2)):.3f}")
     print(f"iip3_dbm = {iip3_dbm:.2f}")
+    report_cpu()
 
 
 if __name__ == "__main__":

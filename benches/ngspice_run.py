@@ -2,6 +2,7 @@
 calibration, the S-parameter run and tools."""
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -23,13 +24,20 @@ SCHEMATIC_DEVICES = {
 }
 
 
+# M1's distributed gate resistance on the core's schematic, Rsh Wf / (12 L nf) with both gate ends
+# contacted, entered 1.3 times because its noise counts that much more inside the feedback loop
+POLY_SHEET = 48.2
+GATE_NOISE_WEIGHT = 1.3
+
 # board source with an AC drive and the mixer load, both noiseless so that .noise reads the IP alone
 NOISELESS_PORTS = """* noiseless source and mixer load, so that the noise is the IP's own
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input noisy=0
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load noisy=0
 """
+
+# ngspice children's CPU time, summed over the runs of simulate
+cpu_seconds = [0.0]
 
 
 def signoff_folders(bench):
@@ -49,9 +57,13 @@ def simulate(work, name, text, bench):
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=work)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
                          capture_output=True, text=True)
-    output = run.stdout + run.stderr
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    cpu_seconds[0] += cpu
+    output = run.stdout + run.stderr + f"\nngspice CPU time {cpu:.1f} s\n"
     with open(os.path.join(work, name + ".log"), "w") as handle:
         handle.write(output)
     if run.returncode != 0 or re.search(r"^\s*Error|fatal", output, re.M | re.I):
@@ -65,14 +77,56 @@ def simulate(work, name, text, bench):
     return results
 
 
+def report_cpu():
+    """Prints the CPU seconds of the bench's ngspice runs, for the CI log."""
+    print(f"cpu_s = {cpu_seconds[0]:.1f}")
+
+
 def preamble(root):
-    """The kit header, the listed cells with the extracted core, the wrapper above them and the board."""
+    """The kit header, the listed cells with the extracted core, the wrapper above them, the board,
+    and the path from the board's rf_pin to the IP's RFIN. KLU is the solver of every analysis
+    but .noise, which must switch to the default solver for itself."""
     return f"""
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 .include {root}/spice/lna_analog.spice
 .include {root}/benches/board.spice
+{input_path(root)}
+.options klu
 """
+
+
+def schematic_element(root, cell, instance, bench):
+    """The model and the w, l and nf of an instance in spice/CELL.spice, and its nodes."""
+    with open(os.path.join(root, "spice", cell + ".spice")) as handle:
+        for line in handle:
+            fields = line.split("$")[0].split()
+            if fields and fields[0] == instance:
+                model = [field for field in fields if field.startswith("sky130_fd_pr__")]
+                size = " ".join(field for field in fields if field.split("=")[0] in ("w", "l", "nf"))
+                if len(model) != 1:
+                    sys.exit(f"{bench}: {instance} in spice/{cell}.spice names no single kit device")
+                return model[0], size, fields[1:fields.index(model[0])]
+    sys.exit(f"{bench}: spice/{cell}.spice has no {instance}")
+
+
+def gate_estimate(root, bench):
+    """M1's distributed gate resistance in ohms, from its line in spice/lna_gain.spice."""
+    _, size, _ = schematic_element(root, "lna_gain", "XM1", bench)
+    values = dict(field.split("=") for field in size.split())
+    if sorted(values) != ["l", "nf", "w"]:
+        sys.exit(f"{bench}: XM1 in spice/lna_gain.spice gives no w, l and nf")
+    width, length, fingers = (float(values[key]) for key in ("w", "l", "nf"))
+    return GATE_NOISE_WEIGHT * POLY_SHEET * (width / fingers) / (12 * length * fingers)
+
+
+def input_path(root):
+    """The board's rf_pin joined to the IP's RFIN: through M1's gate-resistance estimate on the
+    core's schematic, and directly on its extraction, which holds the gate poly and the wiring."""
+    if core_is_schematic():
+        return ("* estimate of M1's distributed gate resistance, which the core's schematic lacks\n"
+                f"rgate rf_pin rfin {gate_estimate(root, 'gate estimate'):.4f}")
+    return "* the extracted core holds M1's gate poly and its RFIN wiring\nvpin rf_pin rfin 0"
 
 
 def held(root, code, bench, package=False):
@@ -90,21 +144,43 @@ def held(root, code, bench, package=False):
     return lines + text + "\n* the integrator's package\nxpackage vdd 0 ip_vdd ip_vss package\n"
 
 
-def core_devices(gate):
-    """Probes of the core's nfets whose gate is the net gate. The extracted core is flat, with
-    one device for each finger, so each finger on that gate is listed; the schematic has one."""
+def core_body():
+    """The lines of lna_core in the netlist that signoff gives the bench."""
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         text = handle.read()
     body = re.search(r"^\.subckt lna_core\b.*?^\.ends", text, re.M | re.S | re.I)
     if body is None:
         sys.exit("no lna_core in " + os.environ["SIGNOFF_NETLIST"])
+    return body.group(0).splitlines()
+
+
+def extracted_devices(gate):
+    """Probes of the extracted core's nfets whose gate is the net gate. The extraction is flat,
+    with one device for each finger, so each finger on that gate is listed. The schematic has none."""
     probes = []
-    for line in body.group(0).splitlines():
+    for line in core_body():
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5].startswith("sky130_fd_pr__nfet"):
             if fields[2].split("__")[0].upper() == gate:
                 probes.append(f"@m.xdut.xcore.{fields[0].lower()}.m{fields[5]}")
-    return probes or [SCHEMATIC_DEVICES[gate]]
+    return probes
+
+
+def core_is_schematic():
+    """True when the netlist holds the core's schematic, which places lna_gain, and False on its
+    flat extraction, which must then show M1's fingers."""
+    schematic = any(line.split()[-1].lower() == "lna_gain" for line in core_body()
+                    if line.split() and line[0] in "xX")
+    if not schematic and not extracted_devices("RFIN"):
+        sys.exit("lna_core in " + os.environ["SIGNOFF_NETLIST"] + " is neither its schematic, "
+                 "which places lna_gain, nor an extraction with M1's fingers on RFIN")
+    return schematic
+
+
+def core_devices(gate):
+    """Probes of the core's nfets whose gate is the net gate, each finger of the extraction or
+    the one device of the schematic."""
+    return extracted_devices(gate) or [SCHEMATIC_DEVICES[gate]]
 
 
 def current_sum(name, probes):
@@ -137,11 +213,7 @@ CALIBRATION = """almada_lna calibration transient
 * board source without a tone, and the mixer input
 vrf rf_src 0 0
 xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
 xload rfout mix mixer_load
-
-* KLU solves the extracted core's matrix about a fifth faster than the default solver
-.options klu
 
 .control
 save v(vdd) v(cal_done_pin) v(sense_en_pin) v(step_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) {replica}[id]
@@ -193,7 +265,6 @@ SPARAMETERS = """almada_lna {bench} bench, S-parameters at the held code
 * ports behind DC blocks, since ngspice's ports are DC-coupled 50 ohm sources
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 cport1 port1 rf_pin 10n
-xgate rf_pin rfin gate_resistance
 vport2 port2 {output_ground} dc 0 ac 0 portnum 2 z0 50
 cport2 port2 rfout 10n
 
@@ -206,8 +277,11 @@ wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
 .end
 """
 
-# .noise over the band, written for tools/noise_figure.py
-NOISE = """noise {output} vrf lin 9 2.40g 2.48g
+# .noise over the band, written for tools/noise_figure.py. KLU does not support .noise, so the
+# default solver serves it alone.
+NOISE = """option sparse
+noise {output} vrf lin 9 2.40g 2.48g
+option klu
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Calibrates at the corner, then runs the held code behind the integrator's supply package."""
-from ngspice_run import (NOISE, calibrate, held, need, preamble, run_tool, signoff_folders,
-                         simulate, write_sparameters)
+from ngspice_run import (NOISE, calibrate, held, need, preamble, report_cpu, run_tool,
+                         signoff_folders, simulate, write_sparameters)
 
 BAND_POINTS = 9
 CENTRE = 4
@@ -13,7 +13,6 @@ BAND = """almada_lna package bench, held code, {supply}
 * noiseless source and mixer load, so that the noise is the IP's own
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input noisy=0
-xgate rf_pin rfin gate_resistance
 xload rfout mix {ground} mixer_load_on_die noisy=0
 
 .control
@@ -60,6 +59,7 @@ def main():
     run_tool(root, work, "package", "noise_figure.py", "noise.txt", "--freq", "2.44e9")
     run_tool(root, work, "package", "sparams.py", "sparams.txt", "--band", "2.40e9", "2.48e9",
              "--stability", "0.1e9", "20e9")
+    report_cpu()
 
 
 if __name__ == "__main__":

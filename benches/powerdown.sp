@@ -16,9 +16,10 @@ xdut vdd 0 rfin rfout iref ena_pin code_pin code_pin code_pin code_pin code_pin
 
 * board source and mixer input
 vrf rf_src 0 0
-xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
+xinput rf_src rfin board_input
 xload rfout mix mixer_load
+
+.options klu
 
 .control
 save v(vdd) i(vdd) v(rfin) v(rfout) v(xdut.vg2b) v(xdut.vtail) v(xdut.vsink) v(xdut.vbb) v(xdut.xcore.xfeedback.g) v(xdut.xcore.xfeedback.fs) v(xdut.xcore.xgain.d1) v(iref) v(xdut.xdac.mid) v(xdut.xdac.ng) v(xdut.xsense.c)

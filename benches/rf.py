@@ -9,8 +9,8 @@ import os
 import sys
 
 from ngspice_run import (NOISE, NOISELESS_PORTS, at_temperature, calibrate, core_devices,
-                         current_sum, held, need, preamble, run_tool, signoff_folders, simulate,
-                         write_sparameters)
+                         current_sum, held, need, preamble, report_cpu, run_tool, signoff_folders,
+                         simulate, write_sparameters)
 
 STACK_FEED = "@m.xdut.xdac.xmps.msky130_fd_pr__pfet_01v8"
 BUFFER_FEED = "@m.xdut.xdac.xmpg.msky130_fd_pr__pfet_01v8"
@@ -20,7 +20,9 @@ CURRENT_TOLERANCE = 0.02
 SUPPLY_STEP = 0.04
 SUPPLY_RANGE = (1.71, 1.89)
 
-SMALL_SIGNAL = """almada_lna rf bench, held code
+# op, ac and noise at the held code, then the supply steps and the stack feed at the highest
+# trial code in the same session
+HELD = """almada_lna rf bench, held code
 {preamble}
 {held}
 {ports}
@@ -36,44 +38,26 @@ ac lin 1 2.44g 2.44g
 let gain = db(v(mix)/v(rf_pin))
 echo "result gain $&gain"
 {noise}
+{reruns}
 .endc
 .end
 """
 
-HEADROOM = """almada_lna rf bench, stack feed at the highest trial code
-{preamble}
-{held}vrf rf_src 0 0
-xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
-xload rfout mix mixer_load
-
-.control
-op
-echo "result feed_vds $&{stack}[vds]"
-echo "result feed_vdsat $&{stack}[vdsat]"
-.endc
-.end
-"""
-
-SUPPLY = """almada_lna rf bench, gain after a supply step with the code held
-{preamble}
-{held}vrf rf_src 0 dc 0 ac 1
-xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
-xload rfout mix mixer_load
-
-.control
-ac lin 1 2.44g 2.44g
-let gain = db(v(mix)/v(rf_pin))
-echo "result gain $&gain"
-alterparam vdd={stepped}
+SUPPLY_STEP_RUN = """alterparam vdd={stepped}
 reset
 ac lin 1 2.44g 2.44g
 let gain_stepped = db(v(mix)/v(rf_pin))
-echo "result gain_stepped $&gain_stepped"
-.endc
-.end
+echo "result gain_{index} $&gain_stepped"
 """
+
+HEADROOM_RUN = """alterparam vdd={vdd}
+alterparam code={highest}
+reset
+op
+echo "result feed_vds $&{stack}[vds]"
+echo "result feed_vdsat $&{stack}[vdsat]"
+"""
+
 
 def supply_steps(vdd):
     """Supplies 40 mV either side of the corner's, those inside the supply range."""
@@ -97,14 +81,23 @@ def main():
 
     calibration = calibrate(root, work, "rf", options.calibrate_temp)
     code = calibration["code"]
-    # one finger of the buffer sink stands for all of them
-    fill = dict(preamble=preamble(root), held=held(root, code, "rf"), ports=NOISELESS_PORTS,
-                m1_sum=current_sum("m1_op", core_devices("RFIN")), sink=core_devices("VSINK")[0],
-                feed=BUFFER_FEED, stack=STACK_FEED, noise=NOISE.format(output="v(mix)"))
+    vdd = os.environ["SIGNOFF_VDD"]
+    steps = [] if drift else supply_steps(float(vdd))
+    reruns = "".join(SUPPLY_STEP_RUN.format(stepped=f"{stepped:.4f}", index=index)
+                      for index, stepped in enumerate(steps))
+    if not drift:
+        reruns += HEADROOM_RUN.format(vdd=vdd, highest=calibration["highest_trial"],
+                                       stack=STACK_FEED)
 
-    small = simulate(work, "held", at_temperature(SMALL_SIGNAL.format(**fill), measure), "rf")
+    # one finger of the buffer sink stands for all of them
+    deck = HELD.format(preamble=preamble(root), held=held(root, code, "rf"), ports=NOISELESS_PORTS,
+                       m1_sum=current_sum("m1_op", core_devices("RFIN")),
+                       sink=core_devices("VSINK")[0], feed=BUFFER_FEED,
+                       noise=NOISE.format(output="v(mix)"), reruns=reruns)
+    small = simulate(work, "held", at_temperature(deck, measure), "rf")
     m1_op, gain = need(small, "rf", "m1_op", "gain")
     need(small, "rf", "ms_vds", "ms_vdsat", "bias_feed_vds", "bias_feed_vdsat")
+    stepped = need(small, "rf", *[f"gain_{index}" for index in range(len(steps))])
     write_sparameters(root, work, "rf", code, temperature=measure)
 
     print(f"code = {code}")
@@ -120,21 +113,13 @@ def main():
         # bias margins, the stack feed at the highest code that the search tried
         print(f"buffer_sink_margin_mv = {margin_mv(small, 'ms'):.1f}")
         print(f"buffer_feed_margin_mv = {margin_mv(small, 'bias_feed'):.1f}")
-        highest = dict(fill, held=held(root, calibration["highest_trial"], "rf"))
-        stack = simulate(work, "headroom", HEADROOM.format(**highest), "rf")
-        need(stack, "rf", "feed_vds", "feed_vdsat")
+        need(small, "rf", "feed_vds", "feed_vdsat")
         print(f"highest_trial = {calibration['highest_trial']}")
-        print(f"stack_headroom_mv = {margin_mv(stack, 'feed'):.1f}")
+        print(f"stack_headroom_mv = {margin_mv(small, 'feed'):.1f}")
 
         # gain change for a supply step with the code held
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        changes = []
-        for stepped in supply_steps(vdd):
-            deck = SUPPLY.format(**fill, stepped=f"{stepped:.4f}")
-            run = simulate(work, f"supply_{stepped * 1e3:.0f}mv", deck, "rf")
-            before, after = need(run, "rf", "gain", "gain_stepped")
-            changes.append(abs(after - before))
-        print(f"supply_step_db = {max(changes):.4f}")
+        print(f"supply_step_db = {max(abs(value - gain) for value in stepped):.4f}")
+    report_cpu()
 
     # the small-signal point must be the one the transient held, unless the temperature moved on purpose
     m1_tran = calibration["m1_tran"]

@@ -8,13 +8,12 @@ almada_lna start-up, calibration and tone gain
 * tone, -40 dBm available from 50 ohm through the board DC block
 .param t_tone=2.06u t_stop=2.16u
 vrf rf_src 0 sin(0 6.325m 2.44g {t_tone} 0 0)
-xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
+xinput rf_src rfin board_input
 
 * kick into the input at the start of the quiet window, 33 fC, large enough that a ringing
 * that does not decay reads well above the quiet row, with the pin's excursion printed beside it
 .param t_quiet=2.0u
-ikick rf_pin 0 pulse(0 1.1m {t_quiet} 10p 10p 20p 1)
+ikick rfin 0 pulse(0 1.1m {t_quiet} 10p 10p 20p 1)
 
 xload rfout mix mixer_load
 
@@ -30,7 +29,7 @@ rtick tick 0 1meg
 .options klu
 
 .control
-save v(rf_pin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) v(step_pin)
+save v(rfin) v(rfout) v(mix) i(vdd) v(vdd) v(ena_pin) v(cal_done_pin) v(code0_pin) v(code1_pin) v(code2_pin) v(code3_pin) v(code4_pin) v(step_pin)
 tran 200p 2.16u 0 2n
 
 * calibration time and held code
@@ -54,7 +53,7 @@ meas tran cal_peak_mw max p_mw from=t_ena_s to=t_done_s
 * first response to the kick, RFOUT peak-to-peak in its first 2 ns
 meas tran kick_pp_v pp v(rfout) from=2.0u to=2.002u
 let kick_mv = kick_pp_v*1e3
-meas tran kick_pin_v pp v(rf_pin) from=2.0u to=2.002u
+meas tran kick_pin_v pp v(rfin) from=2.0u to=2.002u
 let kick_pin_mv = kick_pin_v*1e3
 
 * ringing left 30 to 60 ns after the kick, with the straight-line drift of the held bias removed
@@ -67,12 +66,12 @@ let quiet_mv = quiet_pp_v*1e3
 
 * tone amplitudes at the pin and at the mixer over 100 whole periods
 meas tran mix_dc_v avg v(mix) from=2.119016u to=2.16u
-meas tran pin_dc_v avg v(rf_pin) from=2.119016u to=2.16u
+meas tran pin_dc_v avg v(rfin) from=2.119016u to=2.16u
 let omega = 2*pi*2.44e9
 let mix_c = (v(mix) - mix_dc_v)*cos(omega*time)
 let mix_s = (v(mix) - mix_dc_v)*sin(omega*time)
-let pin_c = (v(rf_pin) - pin_dc_v)*cos(omega*time)
-let pin_s = (v(rf_pin) - pin_dc_v)*sin(omega*time)
+let pin_c = (v(rfin) - pin_dc_v)*cos(omega*time)
+let pin_s = (v(rfin) - pin_dc_v)*sin(omega*time)
 meas tran mix_ci_vs integ mix_c from=2.119016u to=2.16u
 meas tran mix_si_vs integ mix_s from=2.119016u to=2.16u
 meas tran pin_ci_vs integ pin_c from=2.119016u to=2.16u
@@ -86,5 +85,8 @@ echo "cal_peak_mw = $&cal_peak_mw"
 echo "kick_mv = $&kick_mv"
 echo "kick_pin_mv = $&kick_pin_mv"
 echo "quiet_mv = $&quiet_mv"
+
+* CPU time of the analysis, for the CI log
+rusage time
 .endc
 .end

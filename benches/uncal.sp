@@ -5,13 +5,14 @@ almada_lna gain at the code that the typical corner settles to
 .include $ROOT/benches/held.spice
 
 vrf rf_src 0 dc 0 ac 1
-xinput rf_src rf_pin board_input
-xgate rf_pin rfin gate_resistance
+xinput rf_src rfin board_input
 xload rfout mix mixer_load
+
+.options klu
 
 .control
 ac lin 1 2.44g 2.44g
-let gain_db = db(v(mix)/v(rf_pin))
+let gain_db = db(v(mix)/v(rfin))
 echo "gain_db = $&gain_db"
 .endc
 .end

@@ -234,7 +234,7 @@ With the bandwidth above, the voltage gain of 5.28 (14.46 dB), 22.1 mW, a noise 
 Hand prediction
 ---------------
 
-The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the thesis, section 4.3 and its equations 4.3 to 4.5, with the small-signal parameters of each device taken alone at its operating point at tt and code 15 (the hand bench, ``make datasheet``, on the schematic of lna_core). The blocks are extended beyond the thesis' equations where the simpler form missed. The amplifying block keeps M1's drain node, where M1's output conductance of 6.5 mS stands against the cascode's 66 mS. Without it the predicted input resistance was 25 ohm against 46 ohm simulated. The feedback block keeps the coupling capacitor CC, the follower gate's bias resistor RB and the tail's output. The buffer is a follower into the mixer load behind CB, whose division with the follower's gate capacitance took 0.8 dB off the predicted gain, and the board's gate-resistance estimate is in series with the input. Each block's Y-parameters are found by eliminating its inner nodes from its nodal admittance matrix.
+The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the thesis, section 4.3 and its equations 4.3 to 4.5, with the small-signal parameters of each device taken alone at its operating point at tt and code 15 (the hand bench, ``make datasheet``, on the schematic of lna_core). The blocks are extended beyond the thesis' equations where the simpler form missed. The amplifying block keeps M1's drain node, where M1's output conductance of 6.5 mS stands against the cascode's 66 mS. Without it the predicted input resistance was 25 ohm against 46 ohm simulated. The feedback block keeps the coupling capacitor CC, the follower gate's bias resistor RB and the tail's output. The buffer is a follower into the mixer load behind CB, whose division with the follower's gate capacitance took 0.8 dB off the predicted gain, and M1's gate-resistance estimate of 1.36 ohm, which the command benches add on the core's schematic, is in series with the input. Each block's Y-parameters are found by eliminating its inner nodes from its nodal admittance matrix.
 
 .. list-table:: Small-signal parameters at tt, code 15
    :header-rows: 1
@@ -269,16 +269,16 @@ The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the 
      - -1.59 dB
      - -1.77 dB
    * - Gain, RFIN pin to mixer input
-     - 15.30 dB
-     - 14.86 dB
+     - 15.55 dB
+     - 15.10 dB
    * - Impedance at the RFIN pin
-     - 42.7 - j19.5 ohm
-     - 46.3 - j20.1 ohm
+     - 41.2 - j19.5 ohm
+     - 44.8 - j20.1 ohm
    * - S11 at the RFIN pin with the mixer load
-     - -13.2 dB
-     - -13.7 dB
+     - -12.8 dB
+     - -13.4 dB
 
-gm1*RL alone is 18.83 dB. The thesis' simplest form, equation 4.9, gives 37 ohm for the input resistance. The remaining 0.4 dB of gain lies in the output node's capacitance to the substrate (the bottom plates of CC and CB, the load strips and the wiring), which the prediction leaves out.
+gm1*RL alone is 18.83 dB. The thesis' simplest form, equation 4.9, gives 37 ohm for the input resistance. The remaining 0.45 dB of gain lies in the output node's capacitance to the substrate (the bottom plates of CC and CB, the load strips and the wiring), which the prediction leaves out.
 
 Calibration
 -----------

@@ -120,8 +120,8 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 22
      - serious
      - Capacitance-only extraction leaves out M1's gate resistance and the source wiring, which add about 0.6 to F at 85 C.
-     - M1's gates are contacted at both ends. The core's extraction with wiring resistance (signoff/lna_core.toml) gives 1.5 ohm of RFIN wiring and 0.56 ohm of source wiring (layout/wiring.py), and lumps the gate poly at each finger's centre, 3.8 ohm or 3.2 times the distributed value. The benches simulate the capacitance-only extraction with the distributed gate resistance and the RFIN wiring added as an estimate, and the extraction with resistance reads 5.28 dB at ss_hot.
-     - rf on the extracted core at every corner and seed. pending (rc_extraction)
+     - M1's gates are contacted at both ends. The core's extraction with wiring resistance (signoff/lna_core.toml) gives 1.5 ohm of RFIN wiring and 0.56 ohm of source wiring (layout/wiring.py), and lumps the gate poly at each finger's centre, 3.8 ohm or 3.2 times the distributed value. The benches simulate the extraction with resistance, with no estimate added to it, and read 5.05 dB at ss_hot.
+     - rf on the extracted core at every corner and seed. pending (nf, nf_warmed)
    * - 23
      - serious
      - quiet_mv taken with a coarse step cannot show a growing RF oscillation.
@@ -180,7 +180,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 34
      - minor
      - The board source, DC block and mixer load were written out in five benches, and reasons repeated on every device.
-     - benches/board.spice holds the source, block, gate-resistance estimate, mixer load and package, and lna_sense gives shared reasons once on the group label.
+     - benches/board.spice holds the source, block, mixer load and package, and lna_sense gives shared reasons once on the group label.
      - reading
    * - 35
      - serious
@@ -201,9 +201,9 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - moderate
      - The lower RL alone left ss_hot at about 4.46 dB with the gate resistance.
      - The buffer's share fell with the low-threshold MB and the longer, lower-gm MS, and the bleed's with a 0.4 um channel at high overdrive.
-     - rf row nf_seeds on the extracted core. pending (rc_extraction)
+     - rf row nf_seeds on the extracted core, not yet run on the extraction with resistance
    * - 39
      - minor
      - The gate-resistance estimate used the total width and left out the loop's weighting.
-     - Rsh Wf / (12 L nf) with one finger's width, entered 1.3 times, in benches/board.spice.
+     - Rsh Wf / (12 L nf) with one finger's width, entered 1.3 times, by the command benches on the core's schematic only (benches/ngspice_run.py).
      - rf benches

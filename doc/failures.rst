@@ -101,7 +101,9 @@ After the layout table took the new sizes, DRC found met2 and met3 spacing error
 Extraction with wiring resistance in the benches
 ------------------------------------------------
 
-With lna_core extracted with wiring resistance, one rf run took about six minutes and the start-up run several times longer, which the mismatch seeds at five corners cannot afford in CI. That extraction also lumps each finger's gate poly at its centre, 3.2 times the distributed resistance, and read 5.28 dB of noise figure at ss_hot. The sign-off configuration now simulates the capacitance-only extraction with the distributed gate resistance and the RFIN wiring as an estimate, and the extraction with resistance is kept in signoff/lna_core.toml and doc/layout.rst. The difference stays open in signoff/pending.
+With lna_core extracted with wiring resistance, one rf run took about six minutes and the start-up run several times longer, which the mismatch seeds at five corners cannot afford in CI. That extraction also lumps each finger's gate poly at its centre, 3.2 times the distributed resistance, and read 5.28 dB of noise figure at ss_hot. The sign-off configuration then simulated the capacitance-only extraction with the distributed gate resistance and the RFIN wiring as an estimate. Note that the 5.28 dB was read with the same estimate added on top of the extraction with resistance, which counted the gate and the RFIN wiring twice.
+
+The sign-off configuration now simulates the extraction with wiring resistance again, because the rf rows are judged on it, and no estimate is added to it. Only on the core's schematic do the command benches add M1's distributed gate resistance. At ss_hot the rf bench reads 5.05 dB of noise figure and -8.03 dB of S11, and at tt 4.19 dB and -10.47 dB. The nf and nf_warmed rows stay open in signoff/pending. The benches were made fast enough for this extraction as described under Run time on the extraction with wiring resistance.
 
 Quiet kick too small on the extracted core
 ------------------------------------------
@@ -129,3 +131,60 @@ The first attempt solved the circuit matrix with KLU in place of the default spa
 The second attempt spent fewer points where no RF figure is read, each on a copy of the run deck. The calibration was run at the default tolerance (reltol 1e-3) up to 1.95 us and continued at 1e-4 through ``stop when`` and ``resume``, but ngspice keeps the tolerance of the start of the run after a resume, and the tone gain read 14.077 against 14.343 dB. A maximum step of 10 ns made the run slower (37.2 s) and its quiet measurement failed, and a tone started at 2.09 us saved 1 s of 32 s. All three were withdrawn.
 
 The third attempt restored ngspice's default trtol of 7 (``set xtrtol=7``), which the simulator lowers to 1 whenever the deck holds an XSPICE device such as the d_cosim logic. The transient took 22.6 s against 39.7 s, but the tone gain read 14.060 against 14.337 dB, so the tighter step is needed for the tone, and the attempt was withdrawn.
+
+On the extraction with wiring resistance the start-up run takes 237 s of CPU at tt, and the 60 s target is open in signoff/pending.
+
+Run time on the extraction with wiring resistance
+-------------------------------------------------
+
+The extraction with wiring resistance holds about 16,000 resistors on 1,700 nodes, or 4,301 circuit equations in a held-code deck. On it the iip3 bench ran the whole start-up at reltol 1e-4 on the default solver, and the model bench solved its 32-code sweep on the default solver, and each was recorded running past signoff's 30-minute time-out. Three changes were made.
+
+Every .op, .ac, .sp and transient of the command benches is solved with KLU, which the preamble in benches/ngspice_run.py sets, and .noise alone with the default solver, because KLU does not support it. ngspice 45 switches the solver within one session. ``option sparse`` before the noise analysis and ``option klu`` after it take effect at the next analysis, and ``reset`` returns to the deck's ``.options klu``. Note that ``option klu`` followed by ``reset`` does not switch, because the reset reloads the deck's options. The plain decks set ``.options klu`` themselves. On the rf bench's held-code session at ss_hot the default solver alone gave every printed figure to the same digits and the S-parameters to within 1e-9, in 34 s against 14 s of CPU for the session and 15 s against 5 s for the .sp.
+
+The rf bench runs the operating point, the gain, the noise, both supply steps and the stack feed at the highest trial code in one session, where alterparam moves the supply and the code. The package bench keeps four sessions, because the ideal supplies, the package and the S-parameter ports are different circuits.
+
+The iip3 bench calibrates with the start-up transient and then runs the two tones for 100 ns on a deck with the held code, read from 50 to 100 ns after the tones start as before. The old deck's steps averaged about 15 ps in its window, because its 5 ps tick forced no point, and the interpolation onto the 5 ps grid moved the third-order products. On the capacitance-only extraction at tt, without the gate estimate, the old deck read -2.11 dBm, the same deck with steps of at most 10 ps read -2.84 dBm, and the held-code deck reads -2.83 dBm with steps of at most 10 ps and -2.82 dBm with 5 ps. The held-code deck therefore limits its steps to 10 ps and has no tick. Note that the datasheet's -1.8 dBm came from the old deck. Within the window the products still move by about 1 dB with its start between 30 and 50 ns, and they settle to -3.08 dBm after about 250 ns.
+
+The table gives the wall and CPU time of ``signoff sim signoff/almada_lna.toml BENCH --corner ss_hot --samples 0`` with ``/usr/bin/time``, extraction included, before and after these changes, with up to three runs at once on 8 cores. The iip3 bench was run at tt, where its row is judged. The iip3 and model benches were not run again before the changes, and their entries are the earlier records. The two pairs of start-up times were taken at different loads of the machine, and the start-up deck was not made faster.
+
+.. list-table:: Run time by bench on the extraction with wiring resistance
+   :header-rows: 1
+
+   * - Bench
+     - Before, wall and CPU
+     - After, wall and CPU
+     - ngspice CPU after
+   * - startup
+     - 199 s, 199 s and 253 s, 253 s
+     - 228 s, 229 s and 264 s, 264 s
+     - 220 s and 256 s
+   * - rf
+     - 120 s, 120 s
+     - 86 s, 86 s
+     - 80 s
+   * - uncal
+     - 11 s, 10 s
+     - 8 s, 8 s
+     - not printed
+   * - iip3 at tt
+     - over 30 minutes
+     - 259 s, 260 s
+     - 252 s
+   * - model
+     - over 30 minutes
+     - 762 s, 762 s
+     - 754 s
+   * - warmed
+     - 125 s, 124 s
+     - 86 s, 87 s
+     - 80 s
+   * - cooled
+     - 97 s, 96 s
+     - 65 s, 65 s
+     - 59 s
+   * - package
+     - 104 s, 105 s
+     - 96 s, 95 s
+     - 89 s
+
+The calibration transient takes 60 to 69 s of each command bench. In the model bench the code sweep takes 147 s and the five two-tone runs 82 to 136 s each, of which the device evaluation and the matrix factorisation take about equal shares.

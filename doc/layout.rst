@@ -126,7 +126,7 @@ Each port is labelled on metal in the top cell.
 Extraction and the benches
 --------------------------
 
-signoff/lna_core.toml extracts the core with wiring resistance (``parasitics = "rc"``) for its own core bench. In signoff/almada_lna.toml lna_core is listed as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. There the extraction is capacitance only (``parasitics = "c"``), for two reasons. With wiring resistance one run of the rf bench takes about six minutes against under a minute, which the six mismatch seeds at five corners cannot afford in CI. And Magic lumps each finger's gate poly at the finger's centre, which for a 5 um finger of L 0.15 um contacted at both ends is 435 ohm, 3.2 times the distributed value Rsh W / (12 L) of 134 ohm, so the extraction overstates M1's gate resistance. The benches therefore add the distributed gate resistance, entered 1.3 times, and the RFIN wiring that layout/wiring.py reads from the extraction with resistance (benches/board.spice). M1's source wiring is not in the capacitance-only extraction. The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
+signoff/lna_core.toml extracts the core with wiring resistance (``parasitics = "rc"``) for its own core bench, and signoff/almada_lna.toml simulates the same extraction in every bench, because the rf rows are judged on it. In signoff/almada_lna.toml lna_core is listed as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. The extraction holds about 16,000 resistors on 1,700 nodes. Magic lumps each finger's gate poly at the finger's centre, which for a 5 um finger of L 0.15 um contacted at both ends is 435 ohm, 3.2 times the distributed value Rsh W / (12 L) of 134 ohm, so the extraction overstates M1's gate resistance and the rf rows read pessimistic. No estimate of gate or wiring resistance is added to the extraction. Only on the core's schematic (``--schematic``) do the command benches add M1's distributed gate resistance as an estimate, entered 1.3 times and computed from M1's line in spice/lna_gain.spice (benches/ngspice_run.py). The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
 
 Results
 -------
@@ -161,7 +161,7 @@ The figures below come from the runs named beside them.
      - 2.07 ohm
      - ``python3 layout/wiring.py``
 
-The rf bench reads as follows on the three netlists of the core, at the nominal run of each corner (``signoff sim signoff/almada_lna.toml rf``, with ``--schematic`` for the first column). The second column is the extraction that the sign-off configuration simulates, capacitance only with the gate and RFIN wiring estimate. The third is the extraction with wiring resistance, in a copy of the configuration with ``parasitics = "rc"``.
+The rf bench reads as follows on the three netlists of the core, at the nominal run of each corner (``signoff sim signoff/almada_lna.toml rf``, with ``--schematic`` for the first column). The second column is the capacitance-only extraction with the gate and RFIN wiring estimate, which the sign-off configuration simulated before it moved to wiring resistance. The third is the extraction with wiring resistance, in a copy of that configuration with ``parasitics = "rc"``. Note that the benches then added the same estimate to every netlist, so this column counts the gate and the RFIN wiring twice.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,9 @@ The rf bench reads as follows on the three netlists of the core, at the nominal 
      - 8.51 mA
      - 7.94 mA
 
-At ss_hot the extraction with resistance reads 13.18 dB of gain, -8.10 dB of S11 and 5.28 dB of noise figure, against 14.20 dB, -9.45 dB and 4.53 dB for the capacitance-only extraction. The difference comes from three sources. Magic lumps the gate poly at each finger's centre, which puts 3.8 ohm in series with M1's gate where the distributed value is 1.05 ohm. M1's source wiring of 0.56 ohm degenerates M1 outside the calibration loop, since the replicas are not drawn with the core, and M1's current falls by 7% at the same code. The wiring of OUT and the feedback path adds the rest. The capacitance-only figures leave out the source wiring, and the figures with resistance overstate the gate, so the drawn core lies between them. The signoff/pending key rc_extraction keeps this open.
+At ss_hot the extraction with resistance reads 13.18 dB of gain, -8.10 dB of S11 and 5.28 dB of noise figure with the estimate added, against 14.20 dB, -9.45 dB and 4.53 dB for the capacitance-only extraction. The difference comes from three sources. Magic lumps the gate poly at each finger's centre, which puts 3.8 ohm in series with M1's gate where the distributed value is 1.05 ohm. M1's source wiring of 0.56 ohm degenerates M1 outside the calibration loop, since the replicas are not drawn with the core, and M1's current falls by 7% at the same code. The wiring of OUT and the feedback path adds the rest. The capacitance-only figures leave out the source wiring, and the figures with resistance overstate the gate, so the drawn core lies between them.
+
+Without the estimate, as the sign-off configuration now simulates it, the extraction with resistance reads 13.60 dB of gain, -10.47 dB of S11 and 4.19 dB of noise figure at tt, and 13.45 dB, -8.03 dB and 5.05 dB at ss_hot (``signoff sim signoff/almada_lna.toml rf --corner tt --samples 0`` and ``--corner ss_hot``, extracted layout). The noise figure is over the 5 dB row, and signoff/pending lists it.
 
 Use
 ---

@@ -22,11 +22,11 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch seeds, each with the run that made it, together with the frequency curves, the hand prediction of gain and input match, and the real-number model. In short, from the startup and rf benches on the extracted core, the IP calibrates to 14.34 dB of tone gain at tt and to between 13.54 and 14.60 dB over five corners and six seeds, with a noise figure of 3.67 dB at tt and 4.69 dB at worst, and S11 of -12.0 dB at tt and -8.76 dB at worst. doc/layout.rst gives the figures of the core extracted with wiring resistance, which Magic's lumped gate poly makes pessimistic.
+doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch seeds, each with the run that made it, together with the frequency curves, the hand prediction of gain and input match, and the real-number model. In short, from the startup and rf benches on the core extracted with capacitance only and a gate estimate, which the sign-off configuration simulated until it moved to the extraction with wiring resistance, the IP calibrates to 14.34 dB of tone gain at tt and to between 13.54 and 14.60 dB over five corners and six seeds, with a noise figure of 3.67 dB at tt and 4.69 dB at worst, and S11 of -12.0 dB at tt and -8.76 dB at worst. On the extraction with wiring resistance, which Magic's lumped gate poly makes pessimistic, the rf bench reads 13.60 dB of gain, a noise figure of 4.19 dB and S11 of -10.5 dB at tt, and 5.05 dB of noise figure at ss_hot (doc/layout.rst, Results).
 
 ## Sign-off
 
-`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. The run ends with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure. These are rows and design targets with three recorded attempts each, a limit of the sign-off tool (rc_extraction) and a point where the architecture no longer matches the design. signoff/lna_core.toml checks the drawn core alone and ends with SIGNOFF PASS.
+`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. The run ends with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure. These are rows and design targets with three recorded attempts each, the noise-figure rows and the start-up run time on the extraction with wiring resistance, and a point where the architecture no longer matches the design. signoff/lna_core.toml checks the drawn core alone and ends with SIGNOFF PASS.
 
 ## Use
 
@@ -90,7 +90,7 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 | model/ | the real-number model of the IP |
 | tb/ | the self-checking lna_cal bench (Verilator) and the reset test (Icarus) |
 | flow/ | the OpenROAD flow settings and constraints of lna_cal |
-| benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, gate-resistance estimate, mixer load and package (board.spice), and the crossings and datasheet configurations |
+| benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, mixer load and package (board.spice), and the crossings and datasheet configurations |
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
 | signoff/ | the locked limits, the configuration, the core's analog configuration and the pending list |
 | layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |

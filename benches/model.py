@@ -19,9 +19,9 @@ from noise_figure import noise_factor  # noqa: E402
 CODES = 32
 FREQUENCY = 2.44e9
 
-# Each two-tone run costs about 20 s of CPU, so the cubic term is simulated at every eighth
-# code and at code 31 and interpolated linearly between them.
-CUBIC_CODES = list(range(0, CODES, 8)) + [CODES - 1]
+# Each two-tone run costs 80 to 140 s of CPU on the extraction with wiring resistance, so the
+# cubic term is simulated at codes 0, 16 and 31 and interpolated linearly between them.
+CUBIC_CODES = [0, CODES // 2, CODES - 1]
 TONES = (2.44e9, 2.46e9)
 TONE_DBM = -20.0
 TONE_VOLTS = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5

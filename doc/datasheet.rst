@@ -348,7 +348,7 @@ where RFIN and RFOUT are the signals about the pins' DC levels in volts, and n i
      - logic
      - as the IP's pins
 
-The table is written by the model bench into its run folder (lna_model_table.txt) from a sweep of the code on the transistors at that corner. a1 is the .ac gain from the RFIN pin to the mixer input. The noise density is the .noise input noise referred to the pin, and a3 comes from two tones at 2.44 and 2.46 GHz and -20 dBm each at every eighth code and code 31, interpolated linearly between them. The two tones give a3's size but not its sign, which the model takes as compressive. The comparator input is the step of VA - VB + RA - RB between the settle and the compare phase, from two operating points. The receiver's simulation takes a table of the corner it needs and places the model in place of the IP:
+The table is written by the model bench into its run folder (lna_model_table.txt) from a sweep of the code on the transistors at that corner. a1 is the .ac gain from the RFIN pin to the mixer input. The noise density is the .noise input noise referred to the pin, and a3 comes from two tones at 2.44 and 2.46 GHz and -20 dBm each at codes 0, 16 and 31, interpolated linearly between them. The two tones give a3's size but not its sign, which the model takes as compressive. The comparator input is the step of VA - VB + RA - RB between the settle and the compare phase, from two operating points. The receiver's simulation takes a table of the corner it needs and places the model in place of the IP:
 
 ::
 

@@ -1,6 +1,9 @@
 RTL = rtl/lna_cal.sv rtl/lna_cal_cosim.sv
 COSIM_LIB = build/lna_cal_cosim.so
 CONFIG = signoff/almada_lna.toml
+RC_CONFIG = signoff/almada_lna_rc.toml
+PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CORE_GDS = build/layout/lna_core.gds
 CORNERS = tt ss_hot ss_hot_rlow ff_cold ss_cold
 BENCHES = startup rf uncal iip3 comp package warmed cooled
 CORNER ?= tt
@@ -34,16 +37,16 @@ check-corner:
 	  echo "CORNER=$(CORNER) is not a corner of $(CONFIG). Set CORNER to one of: $(CORNERS)"; exit 1;; esac
 
 # whole circuit at 27 C and 1.8 V
-typ: check-kit $(COSIM_LIB)
-	signoff sim $(CONFIG) rf --corner tt
+typ: check-kit $(COSIM_LIB) $(CORE_GDS)
+	signoff sim $(RC_CONFIG) rf --corner tt
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
 # code sequence, final code and settled gain at one corner
-cal: check-kit check-corner $(COSIM_LIB)
+cal: check-kit check-corner $(COSIM_LIB) $(CORE_GDS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
 
 # every bench at every corner with the mismatch seeds, then one table by corner
-corners: check-kit $(COSIM_LIB)
+corners: check-kit $(COSIM_LIB) $(CORE_GDS)
 	signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/corners
 	python3 tools/corner_table.py build/corners/spec/values.csv --run "make corners, signoff sim of $(BENCHES)"
 
@@ -52,7 +55,7 @@ logic:
 	signoff sim $(CONFIG) logic --corner tt
 
 # the real-number model, linted and compiled, then its bench at one corner
-model: check-kit check-corner $(COSIM_LIB)
+model: check-kit check-corner $(COSIM_LIB) $(CORE_GDS)
 	verilator --lint-only model/lna_model.sv rtl/lna_cal.sv --top-module lna_model
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/lna_model.vvp model/lna_model.sv rtl/lna_cal.sv
@@ -68,21 +71,28 @@ datasheet: check-kit $(COSIM_LIB) $(CORE_GDS)
 tools-test: $(COSIM_LIB)
 	python3 -m pytest -q tests
 
-test: check-kit tools-test build/layout/lna_core.gds
+# The two configurations run side by side, each into its own log, which is printed after both end.
+test: check-kit tools-test $(CORE_GDS)
 	signoff run signoff/lna_core.toml
-	signoff run $(CONFIG)
+	mkdir -p build
+	signoff run $(CONFIG) > build/almada_lna.log 2>&1 & capacitance=$$!; \
+	signoff run $(RC_CONFIG) > build/almada_lna_rc.log 2>&1; resistance=$$?; \
+	wait $$capacitance; capacitance=$$?; \
+	echo "nominal figures on the capacitance-only extraction (first) and with wiring resistance (second)"; \
+	python3 tools/extraction_difference.py build/signoff/almada_lna/spec/values.csv \
+	  build/signoff/almada_lna_rc/spec/values.csv --rows gain,s11,nf,function || exit 1; \
+	cat build/almada_lna.log build/almada_lna_rc.log; \
+	[ $$capacitance -eq 0 ] && [ $$resistance -eq 0 ]
 
 clean:
 	rm -rf build
 
 # once-only runs at the crossings outside the locked corners, recorded in doc/crossings.rst
-crossings: check-kit $(COSIM_LIB)
+crossings: check-kit $(COSIM_LIB) $(CORE_GDS)
 	signoff sim benches/crossings.toml rf comp startup package --corner ff_hot_low,ff_rlow,sf,fs,ss_cold_rlow --samples 0 -j $(JOBS) --out build/crossings
 	signoff sim benches/crossings.toml powerdown --corner ff_hot --out build/pd
 
 # the drawn core: layout, its checks and extraction, and the rf bench on the extraction
-PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-CORE_GDS = build/layout/lna_core.gds
 
 .PHONY: layout layout-plot
 
@@ -93,7 +103,7 @@ layout: $(CORE_GDS) $(COSIM_LIB)
 	signoff run signoff/lna_core.toml
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/wiring.py
-	signoff sim $(CONFIG) rf --corner tt
+	signoff sim $(RC_CONFIG) rf --corner tt
 
 # the picture in doc/, redrawn by hand after a layout change
 layout-plot: $(CORE_GDS)

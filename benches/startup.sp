@@ -10,10 +10,10 @@ almada_lna start-up, calibration and tone gain
 vrf rf_src 0 sin(0 6.325m 2.44g {t_tone} 0 0)
 xinput rf_src rfin board_input
 
-* kick into the input at the start of the quiet window, 33 fC, large enough that a ringing
+* kick into the input at the start of the quiet window, 39 fC, large enough that a ringing
 * that does not decay reads well above the quiet row, with the pin's excursion printed beside it
 .param t_quiet=2.0u
-ikick rfin 0 pulse(0 1.1m {t_quiet} 10p 10p 20p 1)
+ikick rfin 0 pulse(0 1.3m {t_quiet} 10p 10p 20p 1)
 
 xload rfout mix mixer_load
 

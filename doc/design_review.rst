@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), and the findings of the review of the first circuit and of its fixes (25 to 39). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
+The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), the findings of the review of the first circuit and of its fixes (25 to 39), and those of the review of the drawn core and of the plan's changes for it (40 to 55). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,83 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - The gate-resistance estimate used the total width and left out the loop's weighting.
      - Rsh Wf / (12 L nf) with one finger's width, entered 1.3 times, by the command benches on the core's schematic only (benches/ngspice_run.py).
      - rf benches
+   * - 40
+     - serious
+     - On the extraction with wiring resistance the first drawn core read 5.05 dB of noise figure and -8.03 dB of S11 at ss_hot, where the capacitance-only extraction with a gate estimate read 4.53 dB and -9.45 dB.
+     - M1 redrawn as 256 fingers of 2.5 um with a centre-fed gate frame (Magic's lumped gate 1.0 ohm), its source wiring at 0.19 ohm, M4 in segments along M1. No estimate is added to an extraction. The rf rows are judged on the extraction with wiring resistance in signoff/almada_lna_rc.toml. The longer row raised RFIN's wiring capacitance from 104 to 394 fF, and S11 is open (almada_lna_rc:spec:s11).
+     - almada_lna_rc rows gain, s11 and nf at the nominal run of every corner
+   * - 41
+     - serious
+     - The core's own bench fed its bias pins from copies that are not the DAC's.
+     - Open. The core bench still biases the core from its own copies (core_bias).
+     - pending (core_bias)
+   * - 42
+     - serious
+     - The M1 drain band and the bleed's and tail's columns run near the kit's average current limit, and VDD reaches the core on one met3 rail.
+     - Open (current_density).
+     - pending (current_density)
+   * - 43
+     - serious
+     - The core has no pin geometry at its edge and no LEF view.
+     - Open (core_macro).
+     - pending (core_macro)
+   * - 44
+     - moderate
+     - No tap row between M1 and the bleed's n-well, the guard ring is M1's source, and the rows end with no dummy gates.
+     - Open (core_macro).
+     - pending (core_macro)
+   * - 45
+     - serious
+     - At ff_hot_low the search runs to code 31, and M1's current follows the trial code while calibrating, because the cascode and the follower share VG2B.
+     - Open. VCAS is not yet a bias of its own (crossings, cal_peak_power).
+     - pending (crossings, cal_peak_power)
+   * - 46
+     - serious
+     - The warmed and cooled benches read no S11.
+     - Open (held_code_s11).
+     - pending (held_code_s11)
+   * - 47
+     - serious
+     - The model's agreement compares the model with the table that it was built from.
+     - Open (model_agreement).
+     - pending (model_agreement)
+   * - 48
+     - moderate
+     - Six of ten bugs planted in copies of the bench scripts survived the tests.
+     - Open (bench_tests).
+     - pending (bench_tests)
+   * - 49
+     - minor
+     - make typ, make cal and make model stopped on a fresh clone until make layout had run, and the results were prose.
+     - The targets now depend on the drawn GDS, which is redrawn when the script or a subcircuit that it reads changes. The job bound and the results table are open (first_run).
+     - pending (first_run)
+   * - 50
+     - serious
+     - The ESD protection on RFIN must be sized before the input match is re-centred.
+     - Open. lna_esd is not built (lna_esd).
+     - pending (lna_esd)
+   * - 51
+     - serious
+     - An RC-triggered rail clamp with a single 1 us trigger is on at ENA.
+     - Open (lna_esd).
+     - pending (lna_esd)
+   * - 52
+     - serious
+     - With the stage cut while sensing, it needs about 35 ns to recover after SENSE_EN falls.
+     - Open. The stage is not yet cut while sensing (cascode_bias).
+     - pending (cascode_bias)
+   * - 53
+     - serious
+     - On the extraction with wiring resistance the model sweep and the two-tone run ran past signoff's time-out, and the spec group took 53 minutes.
+     - KLU for every .op, .ac, .sp and transient, the default solver for .noise alone, the two tones in a 100 ns window on a held-code deck, rf in two sessions, the model's cubic term at three codes, and each command bench's CPU time printed (cpu_s). The start-up runs on the seeds still cost too much on that extraction, so the sign-off configuration stays on capacitance only and a second configuration runs every bench's nominal on the extraction with wiring resistance, side by side in CI, with the nominal difference printed at every corner.
+     - CI wall time, cpu_s of each command bench, rusage in the start-up log, make test
+   * - 54
+     - moderate
+     - The kit fits nfet_01v8 per width bin, so copies at 5 um fingers do not copy M1 at 2.5 um.
+     - Every copy of M1 and M4 (replicas, the DAC's stack copy, the core bench's copy) takes their 2.5 um finger and L 0.15 um. The 2.5 um bin needs about a fifth more current at ss and 85 C, so the bleed source was doubled and the DAC's base raised to 21 units (doc/failures.rst).
+     - tests/test_fingers.py
+   * - 55
+     - minor
+     - Each ohm in M1's source costs about 18% of gain outside the loop.
+     - M1's source wiring is 0.19 ohm from every finger to the VSS pin, read from Magic's network.
+     - make layout prints m1_source_ohm (layout/wiring.py)

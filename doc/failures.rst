@@ -193,3 +193,14 @@ The table gives the wall and CPU time of ``signoff sim signoff/almada_lna.toml B
      - 89 s
 
 The calibration transient takes 60 to 69 s of each command bench. In the model bench the code sweep takes 147 s and the five two-tone runs 82 to 136 s each, of which the device evaluation and the matrix factorisation take about equal shares.
+
+Input match lost on the extraction with wiring resistance
+---------------------------------------------------------
+
+With M1 redrawn as 256 fingers of 2.5 um, the rf bench on the extraction with wiring resistance read S11 of -5.7 dB, a noise figure of 5.20 dB and 13.3 dB of gain at ss_hot, against -11.5 dB, 4.38 dB and 14.6 dB on the schematic (``signoff sim`` of the rf bench at ss_hot, nominal, on a copy of the configuration with ``parasitics = "rc"``). The row of short fingers is about 200 um long, and RFIN's wiring capacitance rose from 104 to 394 fF, D1's from 214 to 437 fF and OUT's from 127 to 210 fF (doc/layout.rst, Results). The input reads 37 - j47 ohm at 2.37 GHz. Three attempts were made, each judged by the same run at ss_hot.
+
+The first attempt cut the wiring capacitance of the drawing: the VSS plates kept off the gate frame, D1 and OUT, narrower straps and a shorter RFIN trunk. A draft of layout/lna_core.py brought RFIN to 222 fF, D1 to 277 fF and OUT to 159 fF, and read S11 of -6.78 dB, a noise figure of 4.96 dB and 13.3 dB of gain. That draft did not yet pass Magic's DRC and was not kept.
+
+The second attempt raised RFB from 4.1 to 5.0 and 6.0 um, which moved S11 to -4.99 and -4.41 dB, because the input's real part was already under 50 ohm.
+
+The third attempt lowered RFB to 3.3 and 2.7 um. S11 read -6.62 and -7.58 dB, but the noise figure rose to 5.30 and 5.39 dB, so a shorter RFB trades the noise-figure row for the match. RFB stays at 4.1 um, and signoff/pending lists the rows that the extraction with wiring resistance misses.

@@ -132,12 +132,14 @@ Each port is labelled on metal in the top cell.
 Extraction and the benches
 --------------------------
 
-signoff/lna_core.toml extracts the core with wiring resistance (``parasitics = "rc"``) for its own core bench, and signoff/almada_lna.toml simulates the same extraction in every bench, because the rf rows are judged on it. In signoff/almada_lna.toml lna_core is listed as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. The extraction holds about 16,000 resistors on 1,700 nodes. Magic lumps each finger's gate poly at the finger's centre, which for a 5 um finger of L 0.15 um contacted at both ends is 435 ohm, 3.2 times the distributed value Rsh W / (12 L) of 134 ohm, so the extraction overstates M1's gate resistance and the rf rows read pessimistic. No estimate of gate or wiring resistance is added to the extraction. Only on the core's schematic (``--schematic``) do the command benches add M1's distributed gate resistance as an estimate, entered 1.3 times and computed from M1's line in spice/lna_gain.spice (benches/ngspice_run.py). The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
+lna_core is listed in signoff/almada_lna.toml and signoff/almada_lna_rc.toml as a cell with its layout key, and lna_gain, lna_fb and lna_buf are not listed, because a listed parent would hide the child's layout. signoff/almada_lna_rc.toml simulates Magic's extraction with wiring resistance (``parasitics = "rc"``) at the nominal run of every corner, and the rf rows are judged there. signoff/almada_lna.toml simulates the capacitance-only extraction, which leaves out RFIN's wiring and M1's gate and source wiring, because its start-up runs on six mismatch seeds at five corners cost four to ten times as much with wiring resistance. signoff/lna_core.toml extracts the core with wiring resistance for its own core bench.
+
+The extraction with wiring resistance holds about 29,000 resistors. Magic lumps each finger's gate poly at the finger's centre, which overstates M1's gate resistance, so the rf rows read pessimistic there. No estimate of gate or wiring resistance is added to an extraction. Only on the core's schematic (``--schematic``) do the command benches add M1's distributed gate resistance as an estimate, entered 1.3 times and computed from M1's line in spice/lna_gain.spice (benches/ngspice_run.py). The extracted netlist is flat, so the rf bench finds M1's fingers as the nfets whose gate is on RFIN and adds their drain currents.
 
 Results
 -------
 
-The figures below come from the runs named beside them.
+The figures below come from the runs named beside them, on the drawing of layout/lna_core.py at the commit that this file is part of.
 
 .. list-table::
    :header-rows: 1
@@ -149,53 +151,51 @@ The figures below come from the runs named beside them.
      - no violation
      - ``signoff run signoff/lna_core.toml``
    * - LVS
-     - 22 devices after merging and 9 ports match
+     - 16 devices after merging and 9 ports match
      - ``signoff run signoff/lna_core.toml``
    * - Planted fault (no deep n-well under the followers)
      - caught by LVS
      - ``signoff run signoff/lna_core.toml``
+   * - Area
+     - 16,472 um2
+     - ``signoff run signoff/lna_core.toml``
    * - RFIN wiring to the ends of M1's gate poly
-     - 1.51 ohm
-     - ``python3 layout/wiring.py`` after ``signoff extract signoff/lna_core.toml lna_core``
+     - 0.51 ohm
+     - ``make layout`` (layout/wiring.py after ``signoff extract signoff/lna_core.toml lna_core``)
    * - M1's gate poly, lumped by Magic
-     - 3.80 ohm
-     - ``python3 layout/wiring.py``
+     - 1.00 ohm
+     - ``make layout``
    * - M1's source wiring
-     - 0.56 ohm
-     - ``python3 layout/wiring.py``
+     - 0.19 ohm
+     - ``make layout``
    * - RFIN plus M1's source wiring
-     - 2.07 ohm
-     - ``python3 layout/wiring.py``
+     - 0.70 ohm
+     - ``make layout``
 
-The rf bench reads as follows on the three netlists of the core, at the nominal run of each corner (``signoff sim signoff/almada_lna.toml rf``, with ``--schematic`` for the first column). The second column is the capacitance-only extraction with the gate and RFIN wiring estimate, which the sign-off configuration simulated before it moved to wiring resistance. The third is the extraction with wiring resistance, in a copy of that configuration with ``parasitics = "rc"``. Note that the benches then added the same estimate to every netlist, so this column counts the gate and the RFIN wiring twice.
+The row of 256 fingers of 2.5 um is about 200 um long, three times the earlier row of 128 fingers of 5 um, and its wiring capacitance grew with it. The table gives the wiring capacitance of each net summed from ``signoff extract signoff/lna_core.toml lna_core`` (extracted layout), against the earlier drawing.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt
-     - Schematic
-     - Extracted, capacitance
-     - Extracted, resistance
-   * - Gain
-     - 15.10 dB
-     - 14.43 dB
-     - 13.44 dB
-   * - S11
-     - -13.4 dB
-     - -12.0 dB
-     - -10.5 dB
-   * - Noise figure
-     - 3.48 dB
-     - 3.67 dB
-     - 4.30 dB
-   * - M1's current
-     - 8.51 mA
-     - 8.51 mA
-     - 7.94 mA
+   * - Net
+     - 128 fingers of 5 um
+     - 256 fingers of 2.5 um
+   * - RFIN
+     - 104 fF
+     - 394 fF
+   * - D1
+     - 214 fF
+     - 437 fF
+   * - OUT
+     - 127 fF
+     - 210 fF
+   * - VG2B
+     - 44 fF
+     - 125 fF
 
-At ss_hot the extraction with resistance reads 13.18 dB of gain, -8.10 dB of S11 and 5.28 dB of noise figure with the estimate added, against 14.20 dB, -9.45 dB and 4.53 dB for the capacitance-only extraction. The difference comes from three sources. Magic lumps the gate poly at each finger's centre, which puts 3.8 ohm in series with M1's gate where the distributed value is 1.05 ohm. M1's source wiring of 0.56 ohm degenerates M1 outside the calibration loop, since the replicas are not drawn with the core, and M1's current falls by 7% at the same code. The wiring of OUT and the feedback path adds the rest. The capacitance-only figures leave out the source wiring, and the figures with resistance overstate the gate, so the drawn core lies between them.
+RFIN's added capacitance and the slower output node turn the input capacitive. At ss_hot on the extraction with wiring resistance the input reads 37 - j47 ohm at 2.37 GHz and S11 -5.7 dB, where the schematic reads -11.5 dB. Removing RFIN's wiring capacitors alone from that netlist gave -8.0 dB, and removing OUT's and D1's alone gave -8.1 dB. doc/failures.rst (Input match lost on the extraction with wiring resistance) records the attempts, and signoff/pending lists the rows.
 
-Without the estimate, as the sign-off configuration now simulates it, the extraction with resistance reads 13.60 dB of gain, -10.47 dB of S11 and 4.19 dB of noise figure at tt, and 13.45 dB, -8.03 dB and 5.05 dB at ss_hot (``signoff sim signoff/almada_lna.toml rf --corner tt --samples 0`` and ``--corner ss_hot``, extracted layout). The noise figure is over the 5 dB row, and signoff/pending lists it.
+RF_RESULTS
 
 Use
 ---

@@ -26,7 +26,7 @@ doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch
 
 ## Sign-off
 
-`signoff` is the sign-off tool of this project and must be installed to check it. It runs every bench of signoff/almada_lna.toml at each corner of the locked limits and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off. The run ends with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure. These are rows and design targets with three recorded attempts each, the noise-figure rows and the start-up run time on the extraction with wiring resistance, and a point where the architecture no longer matches the design. signoff/lna_core.toml checks the drawn core alone and ends with SIGNOFF PASS.
+`signoff` is the sign-off tool of this project and must be installed to check it. Only a last line of SIGNOFF PASS means signed off. `make test` runs three configurations. signoff/lna_core.toml checks the drawn core alone (DRC, LVS, extraction and its core bench) and ends with SIGNOFF PASS. signoff/almada_lna.toml runs every bench at each corner of the locked limits, with the mismatch seeds, on the core extracted with capacitance only. signoff/almada_lna_rc.toml runs every bench at the nominal run of each corner on the core extracted with wiring resistance, and the rf rows (gain, S11 and noise figure) are judged there. The two run side by side, and `make test` prints their nominal gain, S11, noise figure and tone gain at every corner before their reports. Both end with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure, and what is not built yet.
 
 ## Use
 
@@ -92,6 +92,6 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 | flow/ | the OpenROAD flow settings and constraints of lna_cal |
 | benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, mixer load and package (board.spice), and the crossings and datasheet configurations |
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
-| signoff/ | the locked limits, the configuration, the core's analog configuration and the pending list |
+| signoff/ | the locked limits, the sign-off configuration on the capacitance-only extraction, the configuration on the extraction with wiring resistance, the core's analog configuration and the pending list |
 | layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
 | doc/ | the datasheet and the script of its pictures, the design review table, the design failure notes, the crossing runs, the logic flow and the core layout |

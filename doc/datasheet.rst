@@ -115,6 +115,8 @@ The package row is a requirement on the integrator. The IP's own damped decoupli
 Performance
 -----------
 
+Note that this datasheet gives the figures of the earlier drawn core, M1 of 128 fingers of 5 um, from the runs that it names. The present core, M1 of 256 fingers of 2.5 um, has not been rerun through the datasheet's benches. Its sign-off figures are in the README (Results) and doc/layout.rst.
+
 The figures in the table come from ``signoff sim signoff/almada_lna.toml`` runs of the benches named, which are the benches that ``signoff run`` judges: startup, rf, comp, package, uncal, iip3, warmed and cooled at the five corners with ``--samples 0``, and startup and rf with ``--samples 6``. They simulate lna_core as extracted by Magic with capacitance only, with M1's distributed gate resistance and the RFIN wiring added as an estimate, and every other block on its schematic with junction areas. The worst figure is taken over the five corners of the sign-off configuration (tt, ss_hot, ss_hot_rlow, ff_cold, ss_cold), and for the rows marked with seeds also over six mismatch seeds at each corner.
 
 .. list-table::

@@ -22,7 +22,7 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-doc/datasheet.rst gives the IP's figures at tt and over the corners and mismatch seeds, each with the run that made it, together with the frequency curves, the hand prediction of gain and input match, and the real-number model. In short, from the startup and rf benches on the core extracted with capacitance only and a gate estimate, which the sign-off configuration simulated until it moved to the extraction with wiring resistance, the IP calibrates to 14.34 dB of tone gain at tt and to between 13.54 and 14.60 dB over five corners and six seeds, with a noise figure of 3.67 dB at tt and 4.69 dB at worst, and S11 of -12.0 dB at tt and -8.76 dB at worst. On the extraction with wiring resistance, which Magic's lumped gate poly makes pessimistic, the rf bench reads 13.60 dB of gain, a noise figure of 4.19 dB and S11 of -10.5 dB at tt, and 5.05 dB of noise figure at ss_hot (doc/layout.rst, Results).
+M1 is drawn as 256 fingers of 2.5 um with 0.19 ohm of source wiring (doc/layout.rst). On the core extracted with wiring resistance, at the nominal run of each corner in a fresh-clone `.ci/run` (signoff/almada_lna_rc.toml), the gain lies from 12.68 dB (ss_hot_rlow) to 14.23 dB (ff_cold), with 14.10 dB at tt, and the noise figure is 4.16 dB at tt and 5.20 dB at ss_hot. S11 misses the -8 dB row at every corner, from -7.73 dB at tt to -5.71 dB at ss_hot, because the longer row of short fingers quadrupled RFIN's wiring capacitance. signoff/pending lists these rows with their figures, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
 
 ## Sign-off
 

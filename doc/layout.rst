@@ -161,18 +161,18 @@ The figures below come from the runs named beside them, on the drawing of layout
      - ``signoff run signoff/lna_core.toml``
    * - RFIN wiring to the ends of M1's gate poly
      - 0.51 ohm
-     - ``make layout`` (layout/wiring.py after ``signoff extract signoff/lna_core.toml lna_core``)
+     - ``$PYTHON_EXE layout/wiring.py`` after ``signoff extract signoff/lna_core.toml lna_core``, the steps that ``make layout`` runs
    * - M1's gate poly, lumped by Magic
      - 1.00 ohm
-     - ``make layout``
+     - ``$PYTHON_EXE layout/wiring.py``
    * - M1's source wiring
      - 0.19 ohm
-     - ``make layout``
+     - ``$PYTHON_EXE layout/wiring.py``
    * - RFIN plus M1's source wiring
      - 0.70 ohm
-     - ``make layout``
+     - ``$PYTHON_EXE layout/wiring.py``
 
-The row of 256 fingers of 2.5 um is about 200 um long, three times the earlier row of 128 fingers of 5 um, and its wiring capacitance grew with it. The table gives the wiring capacitance of each net summed from ``signoff extract signoff/lna_core.toml lna_core`` (extracted layout), against the earlier drawing.
+The row of 256 fingers of 2.5 um is about 200 um long, three times the earlier row of 128 fingers of 5 um, and its wiring capacitance grew with it. The table gives the wiring capacitance of each net, summed over the capacitors of the extracted netlist (extracted layout). The present drawing's column comes from ``signoff extract signoff/lna_core.toml lna_core``, and the earlier drawing's from the netlist that signoff extracted for a warmed-bench run at ss_hot on that drawing.
 
 .. list-table::
    :header-rows: 1

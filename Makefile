@@ -11,6 +11,11 @@ comma := ,
 space := $(empty) $(empty)
 JOBS ?= $(shell nproc)
 
+# The two configurations of make test share the cores, five eighths to the extraction with wiring
+# resistance, because with a full share each the model bench on that extraction ran past its time-out.
+RC_JOBS = $(shell echo $$(( ($(JOBS) * 5 + 7) / 8 )))
+CAP_JOBS = $(shell echo $$(( $(JOBS) > $(RC_JOBS) ? $(JOBS) - $(RC_JOBS) : 1 )))
+
 .PHONY: all cosim typ cal corners crossings logic model datasheet tools-test test clean check-kit check-corner
 
 all: cosim
@@ -75,8 +80,8 @@ tools-test: $(COSIM_LIB)
 test: check-kit tools-test $(CORE_GDS)
 	signoff run signoff/lna_core.toml
 	mkdir -p build
-	signoff run $(CONFIG) > build/almada_lna.log 2>&1 & capacitance=$$!; \
-	signoff run $(RC_CONFIG) > build/almada_lna_rc.log 2>&1; resistance=$$?; \
+	signoff run $(CONFIG) -j $(CAP_JOBS) > build/almada_lna.log 2>&1 & capacitance=$$!; \
+	signoff run $(RC_CONFIG) -j $(RC_JOBS) > build/almada_lna_rc.log 2>&1; resistance=$$?; \
 	wait $$capacitance; capacitance=$$?; \
 	echo "nominal figures on the capacitance-only extraction (first) and with wiring resistance (second)"; \
 	python3 tools/extraction_difference.py build/signoff/almada_lna/spec/values.csv \

@@ -11,19 +11,21 @@ The picture is written by layout/plot_core.py from the GDS (``make layout-plot``
 Floorplan
 ---------
 
-The gain stage sits on the left in one substrate ring. M1 is one row of fingers along the bottom of the ring. Its diffusion is split into islands of two fingers that share a drain, so that each finger has a source column of its own, and the two source columns that face each other across a split share their metal. The sources rise along their whole length to met2 and to a met3 plate over the row. A met4 plate covers the whole gain ring and is tied to the met3 plate and to the ring's lower side, and the VSS label sits on it at the centre of the row. The drains rise at their upper end to the met2 band D1, which lies between the gate frames of M1 and M4 and carries met3 over its whole length.
+The gain stage sits on the left in one substrate ring. M1 is folded into two rows of 128 fingers, one above the other across the middle of the ring, which share the gate bar between them, so that M1 has three gate bars of the row's length where two separate rows would have four. The diffusion of each row is split into islands of two fingers that share a drain, so that each finger has a source column of its own, and the two source columns that face each other across a split share their metal. The sources of both rows rise along their whole length to met2 and to one met3 plate over both rows and the shared bar, with a met4 plate over it, and the VSS label sits on the met4 plate at the centre of the rows. The plates cover the rows only, so that no VSS plate lies over the gate straps, D1, OUT or VG2B. The met3 plate reaches the ring's right side, which is taken down on met2 and met3 to the VSS rail under RFB.
 
-M1's gate frame is a met1 strap above and below the row, joined at both ends and by a joiner at the centre of the row, where the row is split in two halves. The lower strap and the centre joiner carry met2 as well, because no source or drain crosses them. The frame is fed at that centre joiner from the RFIN trunk, a band of met1, met2 and met3 between the ring's lower side and the lower strap, which leads to the lower head of RFB beside the ring. The RFIN label sits where the trunk meets the frame, so that the pin, RFB and the frame meet at one point.
+The drains of the lower row leave at its lower end and those of the upper row at its upper end, each to a D1 band of met2 under met3 beyond the gate frame. Each half of M4 stands beyond one D1 band, in four segments spread along M1, the lower half along the whole of M1 and the upper half from M1's left end up to MP's n-well. The two D1 bands are joined on met4 at the left end of the rows.
 
-M4 is drawn as eight segments spread along M1 from its left end to MP's n-well, with one gate frame joined in every gap between segments. Its sources drop to D1 and its drains rise to the OUT band above the ring, which has met2 and met3 over the length of M4. RL stands on the OUT band over the middle of M4, with its lower heads on the band, and OUT rises on met4 beside RL's last strip. MP sits at the right end of M4's level in an n-well of its own inside the same ring, its drains down on D1 and its sources on a met2 bar that rises on met3 to the VDD rail. VG2B leaves M4's right joiner on met3, because met4 is VSS inside the gain ring, and turns to met4 outside the ring to pass FS on its way to RB.
+M1's gate frame is a met1 strap below the lower row, a met1 strap over the shared bar and a met1 strap above the upper row, joined at both ends and by a joiner at the centre of the rows, where each row is split in two halves. The shared strap and the centre joiner carry met2 as well, because no source or drain crosses them. The outer straps are 0.6 um high, and the drains cross them on met2. The frame is fed at the centre of its lower strap, where the RFIN label sits. From there a met2 neck runs down across the lower D1 band, the gap between the middle segments of M4's lower half, the ring and the lower OUT band to the upper head of RFB, which stands under the centre of the ring. The pin, RFB and the frame thus meet at one point without a trunk along the row. The bands that the neck crosses leave their met2 open there and continue on met3. RFB's lower head rises to met4, and FS, the follower's low-impedance source, takes the long run on met4 under the gain ring to the feedback column and up to its bus.
 
-Every transistor row has its gates contacted at both ends. Each gate end has two poly contacts on a poly bar, and the met1 straps above and below the row are joined at both sides into one frame. Apart from M1's sources, source and drain columns reach met2 only at the end that faces their band, so that source and drain strips do not run side by side along the fingers.
+The drains of each half of M4 leave to an OUT band of met2 and met3 beyond the ring, below it for the lower half and above it for the upper half, and the two bands are joined on met4 outside the ring's left side. RL stands on the upper OUT band over the middle of M4's upper half, with its lower heads on the band, and OUT rises on met4 beside RL's last strip. MP sits at the right end of the upper M4 level in an n-well of its own inside the same ring, its drains down on the upper D1 band and its sources on a met2 bar that rises on met3 to the VDD rail. The gate frames of M4's two halves are joined on met2 at their left ends, where the VG2B label sits, and VG2B leaves the right joiner of the lower half on met4 to RB.
 
-The feedback column and the buffer column stand to the right. Each has its sink (M3, MS) in a substrate ring at the bottom, and its follower (M2, MB) above it in an isolated p-well: a deep n-well with an n-well ring tied to VDD and a p-tap ring tied to the follower's source. The sink drains, the follower sources and the body ring meet on a met2 bus between them, which is FS in the feedback column and RFOUT in the buffer column. The followers' drains rise through the rings to the VDD rail. RFB stands between the gain ring and the feedback column, with its upper head reaching FS on met3. RB and RBB stand beside their followers. The coupling capacitors CC and CB sit above the VDD rail, with OUT reaching their top plates on met4 and the follower gates reaching their bottom plates on met2.
+Every transistor row has its gates contacted at both ends. Each gate end has two poly contacts on a poly bar, and the met1 straps above and below the row are joined at both sides into one frame. The mcon of each gate end sits in the contact row next to the diffusion, so that a narrow strap reaches it. Apart from M1's sources, source and drain columns reach met2 only at the end that faces their band, so that source and drain strips do not run side by side along the fingers. The drains of M1 and MP and both columns of M4 go further and stay on li along the fingers, with met1 only in the window at that end, because their met1 beside the sources and gates added about a fifth of the wiring capacitance of D1.
+
+The feedback column and the buffer column stand to the right. Each has its sink (M3, MS) in a substrate ring at the bottom, and its follower (M2, MB) above it in an isolated p-well: a deep n-well with an n-well ring tied to VDD and a p-tap ring tied to the follower's source. The sink drains, the follower sources and the body ring meet on a met2 bus between them, which is FS in the feedback column and RFOUT in the buffer column. The followers' drains rise through the rings to the VDD rail. RB and RBB stand beside their followers. The coupling capacitors CC and CB sit above the VDD rail, with OUT reaching their top plates on met4 and the follower gates reaching their bottom plates on met2.
 
 RL and RFB are unit res_high_po strips of 5.73 um with one dummy strip on each side, whose heads are tied together and to VSS so that LVS drops them.
 
-Note that the via3 fields of the VSS plates and the via and via2 fields of RFIN's frame and trunk are drawn with cuts further apart than the least spacing. Magic merges a field at the least spacing into one contact, which in the extraction with wiring resistance joins the two metals at a single node.
+Note that the via3 fields of the VSS plates and the via fields of RFIN's frame are drawn with cuts further apart than the least spacing. Magic merges a field at the least spacing into one contact, which in the extraction with wiring resistance joins the two metals at a single node.
 
 Sizes
 -----
@@ -40,19 +42,19 @@ layout/lna_core.py reads every device size from the subcircuits in spice/lna_gai
    * - M1
      - nfet_01v8
      - 256 fingers of 2.5 um, L 0.15 um
-     - gain ring, bottom row in islands of two fingers
+     - gain ring, two rows of 128 fingers sharing a gate bar, in islands of two fingers
    * - M4
      - nfet_01v8
      - 96 fingers of 2.5 um, L 0.15 um
-     - gain ring, eight segments along M1
+     - gain ring, two halves of four segments along M1, beyond the two D1 bands
    * - MP
      - pfet_01v8
      - 24 fingers of 8 um, L 0.4 um
-     - gain ring, own n-well at the right end of M4
+     - gain ring, own n-well at the right end of M4's upper half
    * - RL
      - res_high_po_5p73
      - 4 strips of L 4.4 um in parallel
-     - above the gain ring, over the middle of M4
+     - above the gain ring, over the middle of M4's upper half
    * - M2
      - nfet_01v8_lvt
      - 25 fingers of 5 um, L 0.25 um
@@ -64,7 +66,7 @@ layout/lna_core.py reads every device size from the subcircuits in spice/lna_gai
    * - RFB
      - res_high_po_5p73
      - 1 strip of L 4.1 um
-     - beside the gain ring, lower head on the RFIN trunk
+     - under the centre of the gain ring, upper head on the RFIN neck
    * - RB
      - res_high_po_0p35
      - L 4.2 um
@@ -106,16 +108,16 @@ Each port is labelled on metal in the top cell.
      - VDD rail
    * - VSS
      - met4
-     - centre of M1's row, on the plate over the gain ring, which joins the met3 rail under the other two rings
+     - centre of M1's two rows, on the plate over them, which joins the met3 rail under RFB and the other two rings
    * - RFIN
      - met2
-     - centre of M1's gate frame, where the trunk to RFB meets it
+     - centre of the lower strap of M1's gate frame, where the neck to RFB leaves it
    * - RFOUT
      - met2
      - bus between MS and MB
    * - VG2B
      - met1
-     - left side of M4's gate frame, which reaches RB on met3 and met4
+     - left side of the gate frame of M4's upper half, which reaches RB on met4 from the lower half's right side
    * - VBP
      - met1
      - left side of MP's gate frame
@@ -157,41 +159,46 @@ The figures below come from the runs named beside them, on the drawing of layout
      - caught by LVS
      - ``signoff run signoff/lna_core.toml``
    * - Area
-     - 16,472 um2
+     - 12,080 um2
      - ``signoff run signoff/lna_core.toml``
    * - RFIN wiring to the ends of M1's gate poly
-     - 0.51 ohm
+     - 0.83 ohm
      - ``$PYTHON_EXE layout/wiring.py`` after ``signoff extract signoff/lna_core.toml lna_core``, the steps that ``make layout`` runs
    * - M1's gate poly, lumped by Magic
      - 1.00 ohm
      - ``$PYTHON_EXE layout/wiring.py``
    * - M1's source wiring
-     - 0.19 ohm
+     - 0.199 ohm
      - ``$PYTHON_EXE layout/wiring.py``
    * - RFIN plus M1's source wiring
-     - 0.70 ohm
+     - 1.03 ohm
      - ``$PYTHON_EXE layout/wiring.py``
 
-The row of 256 fingers of 2.5 um is about 200 um long, three times the earlier row of 128 fingers of 5 um, and its wiring capacitance grew with it. The table gives the wiring capacitance of each net, summed over the capacitors of the extracted netlist (extracted layout). The present drawing's column comes from ``signoff extract signoff/lna_core.toml lna_core``, and the earlier drawing's from the netlist that signoff extracted for a warmed-bench run at ss_hot on that drawing.
+A single row of 256 fingers of 2.5 um is about 200 um long, three times the earlier row of 128 fingers of 5 um, and its wiring capacitance grew with it. The present drawing folds it into two rows of 128 fingers. The table gives the wiring capacitance of each net, summed over the capacitors of the extracted netlist (extracted layout). The present drawing's column comes from ``signoff extract signoff/lna_core.toml lna_core``, the single row's from the same command on that drawing, and the 5 um row's from the netlist that signoff extracted for a warmed-bench run at ss_hot on that drawing.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - 128 fingers of 5 um
-     - 256 fingers of 2.5 um
+     - one row of 256 fingers of 2.5 um
+     - two rows of 128 fingers of 2.5 um
    * - RFIN
      - 104 fF
      - 394 fF
+     - 222 fF
    * - D1
      - 214 fF
      - 437 fF
+     - 277 fF
    * - OUT
      - 127 fF
      - 210 fF
+     - 159 fF
    * - VG2B
      - 44 fF
      - 125 fF
+     - 118 fF
 
 RFIN's added capacitance and the slower output node turn the input capacitive. At ss_hot on the extraction with wiring resistance the input reads 37 - j47 ohm at 2.37 GHz and S11 -5.7 dB, where the schematic reads -11.5 dB. Removing RFIN's wiring capacitors alone from that netlist gave -8.0 dB, and removing OUT's and D1's alone gave -8.1 dB. doc/failures.rst (Input match lost on the extraction with wiring resistance) records the attempts, and signoff/pending lists the rows.
 

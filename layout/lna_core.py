@@ -181,13 +181,17 @@ class Drawing:
             self.cuts(cut, x1, y1 + width + 0.1, x1 + width, y2 - width - 0.1, (0.085, 0.15))
             self.cuts(cut, x2 - width, y1 + width + 0.1, x2, y2 - width - 0.1, (0.085, 0.15))
 
-    def mos_row(self, x0, y0, kind, w, l, nf, strap=0.6, side=0.5, parts=None, spread=None, source=SD):
+    def mos_row(self, x0, y0, kind, w, l, nf, strap=0.6, side=0.5, parts=None, spread=None, source=SD,
+                bars=("bottom", "top"), bare=()):
         """One row of nf gates of width w and length l, source and drain columns on met1,
         each gate contacted at both ends to met1 straps that are joined on both sides of the
-        row. parts splits the row into segments spread apart, with a joiner of the straps in
-        each gap. With source set to SOURCE the diffusion is split into islands of two
-        fingers, and the two sources facing each other across the split share their metal.
-        Returns the geometry."""
+        row. strap is one height or a pair, lower strap first. parts splits the row into
+        segments spread apart, with a joiner of the straps in each gap. With source set to
+        SOURCE the diffusion is split into islands of two fingers, and the two sources facing
+        each other across the split share their metal. A gate bar left out of bars is drawn by
+        the row that shares it. Columns of a parity in bare stay on li, and column_met2 gives
+        them met1 only at the end that it takes up. Returns the geometry."""
+        strap_low, strap_high = strap if isinstance(strap, tuple) else (strap, strap)
         parts = parts or [nf]
         spread = spread if spread is not None else 0.3 + side
         if sum(parts) != nf or min(parts) < 1 or spread < 0.3 + side - 1e-9:
@@ -225,15 +229,17 @@ class Drawing:
             bar_left, bar_right = segment[0] - 0.25, segment[-1] + 0.25
             for x in segment:
                 self.box("poly", x - l / 2, y0 - BAR_GAP, x + l / 2, top + BAR_GAP)
-            for y in (top + BAR_GAP, y0 - BAR_GAP - BAR):
+            ends = {"top": (top + BAR_GAP, top + BAR_GAP + 0.08), "bottom": (y0 - BAR_GAP - BAR, y0 - BAR_GAP - 0.25)}
+            for y, contact in (ends[bar] for bar in bars):
                 self.box("poly", bar_left, y, bar_right, y + BAR)
                 self.box("li", bar_left, y, bar_right, y + BAR)
                 self.box("npc", segment[0] - 0.185, y - 0.02, segment[-1] + 0.185, y + BAR + 0.02)
                 for x in segment:
                     for row in (y + 0.08, y + BAR - 0.25):
                         self.box("licon", x - 0.085, row, x + 0.085, row + 0.17)
+                # the mcon sits in the licon row next to the diffusion, so that a narrow strap reaches it
                 for x in segment:
-                    self.box("mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+                    self.box("mcon", x - 0.085, contact, x + 0.085, contact + 0.17)
             if number < len(parts) - 1:
                 middle = right + spread / 2
                 joiners.append((middle - side / 2, middle + side / 2))
@@ -241,25 +247,27 @@ class Drawing:
         right = left - spread
         outer_left, outer_right = x0 - 0.15 - side, right + 0.15 + side
         joiners = [(outer_left, outer_left + side)] + joiners + [(outer_right - side, outer_right)]
-        strap_top = (top + BAR_GAP - 0.01, top + BAR_GAP - 0.01 + strap)
-        strap_bottom = (y0 - BAR_GAP + 0.01 - strap, y0 - BAR_GAP + 0.01)
+        strap_top = (top + BAR_GAP - 0.01, top + BAR_GAP - 0.01 + strap_high)
+        strap_bottom = (y0 - BAR_GAP + 0.01 - strap_low, y0 - BAR_GAP + 0.01)
         self.box("met1", outer_left, strap_top[0], outer_right, strap_top[1])
         self.box("met1", outer_left, strap_bottom[0], outer_right, strap_bottom[1])
         for x1, x2 in joiners:
             self.box("met1", x1, strap_bottom[0], x2, strap_top[1])
 
         # source and drain columns
-        for x, width in zip(columns, widths):
+        for x, width, each in zip(columns, widths, parity):
             half = width / 2 - 0.08
             contacts = [x] if width == SD else [x - (SD + GAP) / 2, x + (SD + GAP) / 2]
             for contact in contacts:
                 self.cuts("licon", contact - 0.085, y0, contact + 0.085, top, (0, 0.08))
-                self.cuts("mcon", contact - 0.085, y0, contact + 0.085, top, (0, 0.08))
+                if each not in bare:
+                    self.cuts("mcon", contact - 0.085, y0, contact + 0.085, top, (0, 0.08))
             self.box("li", x - half, y0, x + half, top)
-            self.box("met1", x - half - 0.045, y0, x + half + 0.045, top)
+            if each not in bare:
+                self.box("met1", x - half - 0.045, y0, x + half + 0.045, top)
         return {"columns": columns, "parity": parity, "widths": widths, "gates": gates, "left": x0, "right": right,
                 "bottom": y0, "top": top, "strap_top": strap_top, "strap_bottom": strap_bottom,
-                "outer": (outer_left, outer_right), "joiners": joiners}
+                "outer": (outer_left, outer_right), "joiners": joiners, "bare": bare}
 
     def column_met2(self, row, index, y_to, reach=1.4):
         """Takes one source or drain column up to met2 at its end nearest y_to and runs met2
@@ -272,6 +280,9 @@ class Drawing:
             window = (max(row["bottom"], row["top"] - reach), row["top"])
         self.cuts("via", x - 0.13, window[0], x + 0.13, window[1], (0.055, 0.1))
         self.box("met2", x - 0.13, min(window[0], y_to), x + 0.13, max(window[1], y_to))
+        if row["parity"][index] in row.get("bare", ()):
+            self.cuts("mcon", x - 0.085, window[0], x + 0.085, window[1], (0, 0.08))
+            self.box("met1", x - 0.13, window[0], x + 0.13, window[1])
 
     def resistor(self, x, y, width, length, implants=True):
         """A vertical res_high_po strip with its lower left poly corner at (x, y).
@@ -333,13 +344,15 @@ SIDE = 0.5       # strap joiner width
 FRAME_X = 0.15 + SIDE                   # diffusion edge to the outer edge of the gate frame
 FRAME_BELOW = BAR_GAP - 0.01 + STRAP    # diffusion bottom to the frame bottom
 FRAME_ABOVE = BAR_GAP - 0.01 + STRAP
-RAIL = 0.8       # VSS rail along the gain ring's lower side
-TRUNK = 2.0      # RFIN trunk from M1's frame to RFB
-M1_STRAP = 2.0   # M1's gate straps
-M1_SIDE = 1.0    # M1's strap joiners, one of them at the row's centre
-D1 = 2.0         # band of M1's drains and M4's sources
+RAIL = 0.8       # VSS rail under RFB
+M1_STRAP = 0.6   # M1's outer gate straps
+M1_MIDDLE = BAR + 0.02   # the strap over the gate bar that M1's two rows share
+M1_SIDE = 1.0    # M1's strap joiners, one of them at the rows' centre
+NECK = 0.8       # RFIN from the frame's centre down to RFB
+D1 = 1.2         # band of M1's drains and M4's sources
+OUT_BAND = 1.5   # band of M4's drains
 REACH = 1.1      # source or drain window at one end of a 2.5 um finger
-M4_SEGMENTS = 8
+M4_SEGMENTS = 4  # in each half of M4
 
 
 def row_width(size):
@@ -351,10 +364,10 @@ def row_height(size):
     return size[1] + FRAME_BELOW + FRAME_ABOVE
 
 
-def place_row(d, left, bottom, size):
+def place_row(d, left, bottom, size, bare=()):
     """A finger row whose gate frame has its lower left corner at (left, bottom)."""
     kind, w, l, nf = size
-    return d.mos_row(left + FRAME_X, bottom + FRAME_BELOW, kind, w, l, nf, STRAP, SIDE)
+    return d.mos_row(left + FRAME_X, bottom + FRAME_BELOW, kind, w, l, nf, STRAP, SIDE, bare=bare)
 
 
 def columns(row, parity):
@@ -457,89 +470,140 @@ def resistor_bank(d, x, y, width, length, strips):
     return active, dummies, right
 
 
+def spread_row(d, left, right, y0, size, segments):
+    """A row of equal segments spread evenly so that its gate frame fills left to right, with
+    its sources and drains on li along the fingers."""
+    kind, w, l, nf = size
+    parts = [nf // segments + (1 if i < nf % segments else 0) for i in range(segments)]
+    span = right - left - 2 * FRAME_X
+    spread = (span - nf * (l + SD) - segments * SD) / (segments - 1)
+    spread = math.floor(spread * 100) / 100
+    return d.mos_row(left + FRAME_X, y0, kind, w, l, nf, STRAP, SIDE, parts, spread, bare=(0, 1))
+
+
+def band(d, x1, x2, y1, y2, gap=None):
+    """A met2 band under met3, the met2 left open over gap, which another net crosses on met2."""
+    pieces = [(x1, x2)] if gap is None else [(x1, gap[0]), (gap[1], x2)]
+    for left, right in pieces:
+        d.stack("met2", "met3", left, y1, right, y2)
+    d.box("met3", x1, y1, x2, y2)
+
+
 def draw(sizes):
     d = Drawing("lna_core")
     inner = RING + CLEAR
 
-    # gain stage: M1 at the bottom, M4 in segments along it, MP in an n-well at M4's right,
-    # one substrate ring, with the RFIN trunk between the ring's lower side and M1's frame
-    trunk = (RAIL + 0.2, RAIL + 0.2 + TRUNK)
+    # gain stage: M1 folded into two rows that share their middle gate bar, each row's drains
+    # going outwards to a D1 band with half of M4 beyond it, OUT bands above and below the
+    # ring, and RFB under the ring's centre, where the gate frame's feed comes down to it
     m1_kind, m1_width, m1_length, m1_fingers = sizes["M1"]
-    halves = [m1_fingers // 2, m1_fingers - m1_fingers // 2]
-    m1_frame = trunk[1] + 0.3
-    m1 = d.mos_row(inner + 0.15 + M1_SIDE, m1_frame + M1_STRAP + BAR_GAP - 0.01, m1_kind, m1_width,
-                   m1_length, m1_fingers, M1_STRAP, M1_SIDE, halves, source=SOURCE)
-    ring_inner_right = m1["outer"][1] + CLEAR
-    gain_right = ring_inner_right + RING
-    centre = sum(m1["joiners"][1]) / 2
+    m4_kind, m4_width, m4_length, m4_fingers = sizes["M4"]
+    if m1_fingers % 2:
+        raise SizeError(f"M1 has {m1_fingers} fingers, which do not fold into two equal rows")
+    row = m1_fingers // 2
+    halves = [row // 2, row - row // 2]
+    rfb_width, rfb_length, rfb_strips = sizes["RFB"]
+    rfb_bottom = RAIL + 0.4
+    out_low = (rfb_bottom + rfb_length + 2 * HEAD + 0.4, rfb_bottom + rfb_length + 2 * HEAD + 0.4 + OUT_BAND)
+    ring_bottom = out_low[1] + 0.3
 
-    d1 = (m1["strap_top"][1] + 0.3, m1["strap_top"][1] + 0.3 + D1)
-    m4_bottom = d1[1] + 0.3
+    m4b_bottom = ring_bottom + inner
+    d1_low = (m4b_bottom + row_height(sizes["M4"]) + 0.3, m4b_bottom + row_height(sizes["M4"]) + 0.3 + D1)
+    m1_x = inner + 0.15 + M1_SIDE
+    m1b_y = d1_low[1] + 0.3 + M1_STRAP + BAR_GAP - 0.01
+    m1b = d.mos_row(m1_x, m1b_y, m1_kind, m1_width, m1_length, row, (M1_STRAP, M1_MIDDLE), M1_SIDE, halves,
+                    source=SOURCE, bare=(1,))
+    m1a = d.mos_row(m1_x, m1b["top"] + 2 * BAR_GAP + BAR, m1_kind, m1_width, m1_length, row,
+                    (M1_MIDDLE, M1_STRAP), M1_SIDE, halves, source=SOURCE, bars=("top",), bare=(1,))
+    ring_inner_right = m1b["outer"][1] + CLEAR
+    gain_right = ring_inner_right + RING
+    centre = sum(m1b["joiners"][1]) / 2
+    d1_high = (m1a["strap_top"][1] + 0.3, m1a["strap_top"][1] + 0.3 + D1)
+
+    # MP in an n-well at the right end of the upper M4 level
+    m4a_bottom = d1_high[1] + 0.3
     mp_left = ring_inner_right - 0.7 - 0.2 - RING - CLEAR - row_width(sizes["MP"])
-    mp = place_row(d, mp_left, m4_bottom + 0.6, sizes["MP"])
+    mp = place_row(d, mp_left, m4a_bottom + 0.6, sizes["MP"], bare=(1,))
     mp_ring = (mp_left - CLEAR - RING, mp["strap_bottom"][0] - CLEAR - RING,
                mp["outer"][1] + CLEAR + RING, mp["strap_top"][1] + CLEAR + RING)
     d.ring(*mp_ring, RING, "n")
     d.box("nwell", mp_ring[0] - 0.2, mp_ring[1] - 0.2, mp_ring[2] + 0.2, mp_ring[3] + 0.2)
 
-    # M4's segments spread evenly from M1's left end up to MP's well
-    m4_kind, m4_width, m4_length, m4_fingers = sizes["M4"]
-    segments = [m4_fingers // M4_SEGMENTS + (1 if i < m4_fingers % M4_SEGMENTS else 0)
-                for i in range(M4_SEGMENTS)]
-    m4_span = (mp_ring[0] - 0.2 - 1.5) - inner - 2 * FRAME_X
-    m4_spread = (m4_span - m4_fingers * (m4_length + SD) - M4_SEGMENTS * SD) / (M4_SEGMENTS - 1)
-    m4_spread = math.floor(m4_spread * 100) / 100
-    m4 = d.mos_row(inner + FRAME_X, m4_bottom + FRAME_BELOW, m4_kind, m4_width, m4_length, m4_fingers,
-                   STRAP, SIDE, segments, m4_spread)
-    gain_top = max(m4["strap_top"][1] + CLEAR, mp_ring[3] + 0.2 + 0.5) + RING
-    d.ring(0, 0, gain_right, gain_top, RING, "p")
-    d.box("met4", 0, 0, gain_right, gain_top - 0.1)
+    # M4 in two halves, the lower one along the whole of M1 and the upper one up to MP's well
+    m4_half = m4_fingers // 2
+    m4b = spread_row(d, inner, m1b["outer"][1], m4b_bottom + FRAME_BELOW,
+                     (m4_kind, m4_width, m4_length, m4_fingers - m4_half), M4_SEGMENTS)
+    m4a = spread_row(d, inner, mp_ring[0] - 0.2 - 1.5, m4a_bottom + FRAME_BELOW,
+                     (m4_kind, m4_width, m4_length, m4_half), M4_SEGMENTS)
+    ring_top = max(m4a["strap_top"][1] + CLEAR, mp_ring[3] + 0.2 + 0.5) + RING
+    d.ring(0, ring_bottom, gain_right, ring_top, RING, "p")
 
-    # VSS: M1 sources up to a met3 plate over the row, under the met4 plate that covers the
-    # whole gain ring, and the label at the row's centre
-    for i in columns(m1, 0):
-        x = m1["columns"][i]
-        half = max(0.15, m1["widths"][i] / 2 - 0.035)
-        window = (m1["bottom"], m1["top"])
-        d.cuts("via", x - half, window[0], x + half, window[1], (0.055, 0.1))
-        d.box("met2", x - half, window[0], x + half, window[1])
-        d.cuts("via2", x - half, window[0], x + half, window[1], (0.05, 0.085))
-    plate = (0, m1["bottom"] - 0.1, gain_right, m1["top"] + 0.065)
-    d.box("met2", 0, 0, gain_right, RAIL)
-    d.cuts("via", 0, 0, gain_right, RING)
-    d.cuts("via2", 0, 0, gain_right, RAIL)
+    # VSS: the sources of both rows up to one met3 plate over both rows and their shared bar,
+    # met4 over it, and the label at its centre
+    for m1 in (m1b, m1a):
+        for i in columns(m1, 0):
+            x = m1["columns"][i]
+            half = max(0.15, m1["widths"][i] / 2 - 0.035)
+            d.cuts("via", x - half, m1["bottom"], x + half, m1["top"], (0.055, 0.1))
+            d.box("met2", x - half, m1["bottom"], x + half, m1["top"])
+            d.cuts("via2", x - half, m1["bottom"], x + half, m1["top"], (0.05, 0.085))
+    plate = (m1b["left"] - 0.2, m1b["bottom"] - 0.1, gain_right, m1a["top"] + 0.065)
+    d1_link = (m1b["left"] + 0.3, m1b["left"] + 1.3)
+    top_plate = (d1_link[1] + 0.5, plate[1], m1b["right"], plate[3])
     d.box("met3", *plate)
-    d.box("met3", 0, 0, gain_right, RAIL)
+    d.box("met4", *top_plate)
     # Magic merges a via3 field at the least spacing into one contact, which joins the two
     # plates at a single node of the resistance extraction, so these cuts stand 1 um apart.
-    # The via and via2 fields of RFIN's frame and trunk are spaced out for the same reason.
-    d.cuts("via3", *plate, (0.1, 0.1), 1.0)
-    d.cuts("via3", 0, 0, gain_right, RAIL, (0.1, 0.1), 1.0)
-    d.label("met4", "VSS", centre, (m1["strap_bottom"][1] + plate[3]) / 2)
+    # The via fields of RFIN's frame are spaced out for the same reason.
+    d.cuts("via3", *top_plate, (0.1, 0.1), 1.0)
+    d.label("met4", "VSS", centre, (m1b["top"] + m1a["bottom"]) / 2)
 
-    # RFIN: M1's frame carries met2 along its lower strap and over its centre joiner, and is
-    # fed at its centre from the trunk, which leads to RFB's lower head
-    bottom_strap = (m1["outer"][0], m1["strap_bottom"][0], m1["outer"][1], m1["strap_bottom"][1])
-    d.box("met2", *bottom_strap)
-    d.cuts("via", bottom_strap[0], bottom_strap[1], bottom_strap[2], m1["strap_bottom"][1] - BAR - 0.1, None, 0.2)
-    feed = m1["joiners"][1]
-    d.box("met2", feed[0], m1["strap_bottom"][0], feed[1], m1["strap_top"][1])
-    d.cuts("via", feed[0], m1["strap_top"][0], feed[1], m1["strap_top"][1])
-    d.cuts("via", feed[0], m1["strap_bottom"][1] + 0.1, feed[1], m1["strap_top"][0] - 0.1)
-    neck = (feed[0], trunk[0], feed[1], m1["strap_bottom"][0])
-    d.box("met1", *neck)
-    d.box("met2", *neck)
-    d.label("met2", "RFIN", centre, (trunk[1] + m1["strap_bottom"][0]) / 2)
+    # the ring's right side down to the VSS rail under RFB, joined to the plate
+    d.cuts("via", ring_inner_right, ring_bottom, gain_right, ring_top)
+    d.box("met2", ring_inner_right, 0, gain_right + 1.0, ring_top)
+    d.box("met3", ring_inner_right, 0, gain_right + 1.0, ring_top)
+    d.cuts("via2", ring_inner_right, 0, gain_right + 1.0, ring_top)
+    d.box("met3", 0, 0, gain_right, RAIL)
 
-    # D1: M1 drains, M4 sources and MP drains on one met2 band between the two gate frames,
-    # with met3 over it
-    for i in columns(m1, 1):
-        d.column_met2(m1, i, d1[1] - 0.2, REACH)
-    for i in columns(m4, 0):
-        d.column_met2(m4, i, d1[0] + 0.2, REACH)
+    # RFIN: the frame's centre joiner and its shared strap carry met2, and the neck leaves the
+    # lower strap's centre on met2, across D1, M4 and OUT, to RFB's upper head
+    joiner = m1b["joiners"][1]
+    d.box("met2", joiner[0], m1b["strap_bottom"][0], joiner[1], m1a["strap_top"][1])
+    d.cuts("via", joiner[0], m1b["strap_bottom"][0], joiner[1], m1a["strap_top"][1], None, 0.2)
+    shared = (m1b["outer"][0] + SIDE + 0.3, m1b["strap_top"][0], m1b["outer"][1], m1b["strap_top"][1])
+    d.box("met2", *shared)
+    d.cuts("via", shared[0], shared[1], joiner[0] - 0.1, shared[3], None, 0.2)
+    d.cuts("via", joiner[1] + 0.1, shared[1], shared[2], shared[3], None, 0.2)
+    rfb_left = centre - rfb_width / 2 - (rfb_width + 0.8)
+    rfb, rfb_dummies, rfb_right = resistor_bank(d, rfb_left, rfb_bottom, rfb_width, rfb_length, rfb_strips)
+    for box in rfb_dummies:
+        d.box("met1", box[0], 0.2, box[2], box[3])
+        d.stack("met1", "met3", box[0], 0.2, box[2], RAIL)
+    head = rfb[0][1]
+    neck = (centre - NECK / 2, centre + NECK / 2)
+    gap = (neck[0] - 0.3, neck[1] + 0.3)
+    d.box("met2", *head)
+    d.cuts("via", *head)
+    d.box("met2", neck[0], head[1], neck[1], m1b["strap_bottom"][1])
+    d.label("met2", "RFIN", centre, sum(m1b["strap_bottom"]) / 2)
+
+    # D1: each row's drains out to its band, with the half of M4 beyond it, and the two bands
+    # joined at the left end on met4
+    for i in columns(m1b, 1):
+        d.column_met2(m1b, i, d1_low[0] + 0.2, REACH)
+    for i in columns(m1a, 1):
+        d.column_met2(m1a, i, d1_high[1] - 0.2, REACH)
+    for i in columns(m4b, 0):
+        d.column_met2(m4b, i, d1_low[0] + 0.2, REACH)
+    for i in columns(m4a, 0):
+        d.column_met2(m4a, i, d1_high[0] + 0.2, REACH)
     for i in columns(mp, 1):
-        d.column_met2(mp, i, d1[0] + 0.2)
-    d.stack("met2", "met3", inner, d1[0], ring_inner_right, d1[1])
+        d.column_met2(mp, i, d1_high[0] + 0.2)
+    band(d, inner + SIDE + 0.3, ring_inner_right - 0.3, *d1_low, gap)
+    band(d, inner + SIDE + 0.3, ring_inner_right - 0.3, *d1_high)
+    d.stack("met3", "met4", d1_link[0], d1_low[0], d1_link[1], d1_low[1])
+    d.stack("met3", "met4", d1_link[0], d1_high[0], d1_link[1], d1_high[1])
+    d.box("met4", d1_link[0], d1_low[0], d1_link[1], d1_high[1])
 
     # MP sources to a met2 bar over the n-well ring's top side, then up on met3
     mp_bar = (mp_ring[3] - RING - 0.3, mp_ring[3] + 0.36)
@@ -549,41 +613,40 @@ def draw(sizes):
     d.cuts("via", mp_ring[0], mp_ring[3] - RING, mp_ring[2], mp_ring[3], (0.1, 0.085))
     d.cuts("via2", mp_ring[0], mp_bar[0], mp_ring[2], mp_bar[1])
 
-    # OUT: M4 drains up to a band above the ring, RL on it over M4's middle, met4 up beside
-    # the last strip
-    out_band = (gain_top + 0.3, gain_top + 1.8)
-    for i in columns(m4, 1):
-        d.column_met2(m4, i, out_band[0] + 0.2, REACH)
+    # OUT: the drains of each half of M4 out to a band beyond the ring, the bands joined on met4
+    # at the left, RL on the upper band over the middle of M4, met4 up beside the last strip
+    out_high = (ring_top + 0.3, ring_top + 0.3 + OUT_BAND)
+    out_left = -1.8
+    for i in columns(m4b, 1):
+        d.column_met2(m4b, i, out_low[1] - 0.2, REACH)
+    for i in columns(m4a, 1):
+        d.column_met2(m4a, i, out_high[0] + 0.2, REACH)
+    band(d, out_left, m4b["outer"][1], *out_low, gap)
+    band(d, out_left, m4a["outer"][1], *out_high)
+    d.stack("met3", "met4", out_left, out_low[0], out_left + 1.0, out_low[1])
+    d.stack("met3", "met4", out_left, out_high[0], out_left + 1.0, out_high[1])
+    d.box("met4", out_left, out_low[0], out_left + 1.0, out_high[1])
     rl_width, rl_length, rl_strips = sizes["RL"]
-    rl_left = (m4["outer"][0] + m4["outer"][1]) / 2 - ((rl_strips + 2) * (rl_width + 0.8) - 0.8) / 2
-    rl, rl_dummies, _ = resistor_bank(d, rl_left, out_band[0] + 0.5, rl_width, rl_length, rl_strips)
+    rl_left = (m4a["outer"][0] + m4a["outer"][1]) / 2 - ((rl_strips + 2) * (rl_width + 0.8) - 0.8) / 2
+    rl, rl_dummies, _ = resistor_bank(d, rl_left, out_high[0] + 0.5, rl_width, rl_length, rl_strips)
     for heads in rl:
         box = heads[0]
-        d.cuts("via", box[0], max(box[1], out_band[0]), box[2], min(box[3], out_band[1]))
+        d.cuts("via", box[0], max(box[1], out_high[0]), box[2], min(box[3], out_high[1]))
     for box in rl_dummies:
-        d.box("met1", box[0], gain_top - RING, box[2], box[1] + 0.5)
+        d.box("met1", box[0], ring_top - RING, box[2], box[1] + 0.5)
     out_riser = (rl[-1][0][2] + 0.5, rl[-1][0][2] + 2.5)
-    d.stack("met2", "met3", m4["outer"][0], out_band[0], m4["outer"][1], out_band[1])
-    d.stack("met3", "met4", out_riser[0], out_band[0], out_riser[1], out_band[1])
+    d.stack("met3", "met4", out_riser[0], out_high[0], out_riser[1], out_high[1])
 
-    # feedback resistor beside the gain ring, its lower head on the RFIN trunk
-    rfb_width, rfb_length, rfb_strips = sizes["RFB"]
-    rfb_left = gain_right + 1.2
-    rfb, rfb_dummies, rfb_right = resistor_bank(d, rfb_left, trunk[0], rfb_width, rfb_length, rfb_strips)
-    for box in rfb_dummies:
-        d.box("met1", box[0], 0.2, box[2], box[3])
-        d.stack("met1", "met3", box[0], 0.2, box[2], RAIL)
-    head = rfb[0][0]
-    trunk_top = (trunk[0] + 1.1, plate[1] - 0.3)
-    d.box("met1", feed[0], trunk[0], ring_inner_right - 0.2, trunk[1])
-    d.box("met2", feed[0], trunk[0], head[2], trunk[1])
-    d.box("met3", feed[0], trunk_top[0], head[2], trunk_top[1])
-    d.cuts("via", feed[0], trunk[0], ring_inner_right - 0.2, trunk[1], None, 0.2)
-    d.cuts("via2", feed[0], trunk_top[0], head[2], trunk[1], None, 0.25)
-    d.cuts("via", head[0], max(head[1], trunk[0]), head[2], min(head[3], trunk[1]))
+    # VG2B: the two halves' frames joined on met2 at the left, where the label sits
+    link = (m4b["outer"][0], m4b["outer"][0] + SIDE)
+    d.box("met2", link[0], m4b["strap_bottom"][0], link[1], m4a["strap_top"][1])
+    d.cuts("via", link[0], m4b["strap_bottom"][0], link[1], m4b["strap_top"][1], (0.1, 0.1))
+    d.cuts("via", link[0], m4a["strap_bottom"][0], link[1], m4a["strap_top"][1], (0.1, 0.1))
+    d.label("met1", "VG2B", m4a["outer"][0] + SIDE / 2, sum(m4a["strap_top"]) / 2)
+    d.label("met1", "VBP", mp["outer"][0] + SIDE / 2, sum(mp["strap_top"]) / 2)
 
     # feedback and buffer columns
-    fb_left = rfb_right + 2.5
+    fb_left = gain_right + 4.5
     fb = follower_column(d, fb_left, sizes["M3"], sizes["M2"])
     rbb_x = fb["right"] + 3.0
     buf_left = max(rbb_x + 2.5, fb["well"][2] + 6.6 - 0.3)
@@ -593,34 +656,24 @@ def draw(sizes):
     d.label("met1", "VTAIL", fb["sink"]["outer"][0] + SIDE / 2, sum(fb["sink"]["strap_top"]) / 2)
     d.label("met1", "VSINK", buf["sink"]["outer"][0] + SIDE / 2, sum(buf["sink"]["strap_top"]) / 2)
 
-    # FS: the upper head of RFB up to met3 and across to the feedback bus
-    head = rfb[0][1]
-    fs = (head[0], head[1], head[2], fb["mid"][1])
-    d.box("met2", *head)
-    d.cuts("via", *head)
-    d.stack("met2", "met3", head[0], head[1], head[2], head[3])
-    d.box("met3", *fs)
-    d.box("met3", head[0], fb["mid"][0], fb_left + 2.0, fb["mid"][1])
-    d.cuts("via2", fb_left, fb["mid"][0], fb_left + 2.0, fb["mid"][1])
+    # FS: the lower head of RFB up to met4, along under the gain ring and up to the feedback bus
+    head = rfb[0][0]
+    d.stack("met1", "met4", *head)
+    d.box("met4", head[0], head[1], fb_left + 2.0, head[3])
+    d.box("met4", fb_left, head[1], fb_left + 2.0, fb["mid"][1])
+    d.stack("met2", "met4", fb_left, fb["mid"][0], fb_left + 2.0, fb["mid"][1])
 
-    # RB beside the follower well, fed from M4's gate frame on met3 inside the gain ring,
-    # where met4 is VSS, and on met4 past FS
+    # RB beside the follower well, fed on met4 from the right joiner of the lower M4 half
     rb_width, rb_length, _ = sizes["RB"]
     rb_x = fb_left - 1.6
-    rb_y = m4["strap_top"][1] - 0.2
+    rb_y = m4b["strap_bottom"][0]
     rb = d.resistor(rb_x, rb_y, rb_width, rb_length)
     pad = (rb_x - 1.2, rb[0][1], rb[0][2], rb[0][3])
     d.box("met1", *pad)
     d.stack("met1", "met4", pad[0], pad[1], pad[0] + 1.0, pad[3])
-    joiner = (m4["outer"][1] - SIDE, m4["strap_bottom"][0], m4["outer"][1], m4["strap_top"][1])
-    turn = gain_right + 0.5
-    d.stack("met1", "met3", *joiner)
-    d.box("met3", joiner[0], pad[1], turn + 1.0, pad[1] + 1.0)
-    d.box("met3", joiner[0], joiner[3] - 1.0, joiner[2], pad[1] + 1.0)
-    d.stack("met3", "met4", turn, pad[1], turn + 1.0, pad[1] + 1.0)
-    d.box("met4", turn, pad[1], pad[0] + 1.0, pad[1] + 1.0)
-    d.label("met1", "VG2B", m4["outer"][0] + SIDE / 2, sum(m4["strap_top"]) / 2)
-    d.label("met1", "VBP", mp["outer"][0] + SIDE / 2, sum(mp["strap_top"]) / 2)
+    frame_end = (m4b["outer"][1] - SIDE, m4b["strap_bottom"][0], m4b["outer"][1], m4b["strap_top"][1])
+    d.stack("met1", "met4", *frame_end)
+    d.box("met4", frame_end[0], pad[1], pad[0] + 1.0, pad[1] + 1.0)
 
     # RBB between the two columns, VBB at its lower head
     rbb_width, rbb_length, _ = sizes["RBB"]
@@ -660,7 +713,7 @@ def draw(sizes):
         d.box("met4", left + width / 2 - 2.0, mims + length - 1.0, left + width / 2 + 2.0, mims + length + 2.0)
 
     # OUT on met4 from the gain band up and over both top plates
-    d.box("met4", out_riser[0], out_band[0], out_riser[1], mims + sizes["CC"][1] + 2.0)
+    d.box("met4", out_riser[0], out_high[0], out_riser[1], mims + sizes["CC"][1] + 2.0)
     d.box("met4", out_riser[0], mims + sizes["CC"][1] + 1.0, right, mims + sizes["CC"][1] + 3.0)
     return d
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -22,6 +23,12 @@ FREQUENCY = 2.44e9
 # Each two-tone run costs 80 to 140 s of CPU on the extraction with wiring resistance, so the
 # cubic term is simulated at codes 0, 16 and 31 and interpolated linearly between them.
 CUBIC_CODES = [0, CODES // 2, CODES - 1]
+
+# The noise analysis runs on the default solver, whose operating point takes about 25 s at
+# ff_cold on that extraction against 3 s with KLU. The noise is therefore simulated at the even
+# codes, the top code and the calibrated code, and interpolated in its logarithm between them,
+# which stayed within 0.04 dB of the density simulated at every code at four corners.
+NOISE_CODES = list(range(0, CODES, 2)) + [CODES - 1]
 TONES = (2.44e9, 2.46e9)
 TONE_DBM = -20.0
 TONE_VOLTS = (8 * 50 * 10 ** ((TONE_DBM - 30) / 10)) ** 0.5
@@ -29,8 +36,11 @@ TONE_WINDOW = (40e-9, 90e-9)
 
 TABLE = "lna_model_table.txt"
 
+# The operating points at ff_cold need gmin stepping on that extraction, so the sweep goes to it
+# without first spending the direct iterations.
 SWEEP = """almada_lna model bench, code sweep
 {preamble}
+.options noopiter
 {held}
 {ports}
 .control
@@ -39,10 +49,8 @@ SWEEP = """almada_lna model bench, code sweep
 .end
 """
 
-# One code: gain and noise with the sensor off, then the replica outputs and reference
-# plates in the settle and the compare phase. The noise analysis leaves its spectrum as the
-# current plot, whose name does not follow the code. KLU does not support .noise, so the
-# default solver serves it alone.
+# One code: gain with the sensor off, then the replica outputs and reference plates in the
+# settle and the compare phase.
 STEP = """alterparam code={code}
 reset
 alter @vsense[dc] = 0
@@ -52,12 +60,7 @@ let gain = abs(v(mix)/v(rf_pin))
 let pin = abs(v(rf_pin)/v(rf_src))
 echo "result gain_{code} $&gain"
 echo "result pin_{code} $&pin"
-option sparse
-noise v(mix) vrf lin 1 {frequency} {frequency}
-option klu
-let density = inoise_spectrum
-echo "result inoise_{code} $&density"
-alter @vsense[dc] = {vdd}
+{noise}alter @vsense[dc] = {vdd}
 op
 let settle = v(xdut.va) - v(xdut.vb) + v(xdut.ra) - v(xdut.rb)
 echo "result settle_{code} $&settle"
@@ -65,6 +68,15 @@ alter @vstep[dc] = {vdd}
 op
 let compare = v(xdut.va) - v(xdut.vb) + v(xdut.ra) - v(xdut.rb)
 echo "result compare_{code} $&compare"
+"""
+
+# The noise analysis leaves its spectrum as the current plot, whose name does not follow the
+# code. KLU does not support .noise, so the default solver serves it alone.
+NOISE = """option sparse
+noise v(mix) vrf lin 1 {frequency} {frequency}
+option klu
+let density = inoise_spectrum
+echo "result inoise_{code} $&density"
 """
 
 TWO_TONE = """almada_lna model bench, two tones at code {code}
@@ -92,19 +104,28 @@ wrdata {name}.txt v(mix) v(rf_pin)
 MODEL_BENCH = "benches/model_cal.sv"
 
 
-def sweep(root, work, vdd):
+def sweep(root, work, vdd, calibrated):
     """Gain, pin ratio, source-referred noise and comparator margin at every code."""
-    steps = "\n".join(STEP.format(code=code, frequency=f"{FREQUENCY:g}", vdd=f"{vdd:g}")
-                      for code in range(CODES))
+    noise_codes = sorted(set(NOISE_CODES + [calibrated]))
+    frequency = f"{FREQUENCY:g}"
+    steps = "\n".join(
+        STEP.format(code=code, frequency=frequency, vdd=f"{vdd:g}",
+                    noise=NOISE.format(code=code, frequency=frequency) if code in noise_codes else "")
+        for code in range(CODES))
     deck = SWEEP.format(preamble=preamble(root), held=held(root, 0, "model"), ports=NOISELESS_PORTS,
                         steps=steps)
     results = simulate(work, "sweep", deck, "model")
     rows = []
     for code in range(CODES):
-        gain, pin, inoise, settle, compare = need(
-            results, "model", f"gain_{code}", f"pin_{code}", f"inoise_{code}",
-            f"settle_{code}", f"compare_{code}")
-        rows.append(dict(gain=gain, pin=pin, inoise=inoise, margin=(compare - settle) * 1e3))
+        gain, pin, settle, compare = need(
+            results, "model", f"gain_{code}", f"pin_{code}", f"settle_{code}", f"compare_{code}")
+        rows.append(dict(gain=gain, pin=pin, margin=(compare - settle) * 1e3))
+    simulated = need(results, "model", *(f"inoise_{code}" for code in noise_codes))
+    if min(simulated) <= 0:
+        sys.exit("model: a simulated noise density is not positive")
+    logarithm = np.interp(range(CODES), noise_codes, np.log(simulated))
+    for row, value in zip(rows, logarithm):
+        row["inoise"] = float(np.exp(value))
     return rows
 
 
@@ -163,10 +184,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     calibration = calibrate(root, work, "model")
-    rows = sweep(root, work, vdd)
+
+    # The sweep and the two-tone runs are independent and run side by side, each ngspice run on
+    # one thread, because in series they took about 1,500 s at ff_cold on the extraction with
+    # wiring resistance, close to signoff's 30-minute time-out.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        swept = pool.submit(sweep, root, work, vdd, calibration["code"])
+        cubics = pool.submit(lambda: [cubic(root, work, code) for code in CUBIC_CODES])
+        rows, simulated = swept.result(), cubics.result()
 
     # cubic term, interpolated between the simulated codes
-    simulated = [cubic(root, work, code) for code in CUBIC_CODES]
     for code, row in enumerate(rows):
         row["a3"] = float(np.interp(code, CUBIC_CODES, simulated))
         row["noise"] = row["inoise"] * row["pin"]

@@ -2,9 +2,10 @@
 calibration, the S-parameter run and tools."""
 import os
 import re
-import resource
 import subprocess
 import sys
+import tempfile
+import threading
 
 # the kit's models expect HSPICE compatibility in every included file, as signoff's own decks run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -38,6 +39,7 @@ xload rfout mix mixer_load noisy=0
 
 # ngspice children's CPU time, summed over the runs of simulate
 cpu_seconds = [0.0]
+cpu_lock = threading.Lock()
 
 
 def signoff_folders(bench):
@@ -57,19 +59,27 @@ def simulate(work, name, text, bench):
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=work)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", deck], cwd=work, env=environment,
-                         capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    cpu_seconds[0] += cpu
-    output = run.stdout + run.stderr + f"\nngspice CPU time {cpu:.1f} s\n"
+
+    # The CPU time is read from the run's own exit status, because a bench can run two ngspice
+    # runs at once, and the children's total of the process would then mix them.
+    with tempfile.TemporaryFile(mode="w+") as out, tempfile.TemporaryFile(mode="w+") as err:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=work, env=environment,
+                                 stdin=subprocess.DEVNULL, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    cpu = usage.ru_utime + usage.ru_stime
+    with cpu_lock:
+        cpu_seconds[0] += cpu
+    output = stdout + stderr + f"\nngspice CPU time {cpu:.1f} s\n"
     with open(os.path.join(work, name + ".log"), "w") as handle:
         handle.write(output)
-    if run.returncode != 0 or re.search(r"^\s*Error|fatal", output, re.M | re.I):
+    if child.returncode != 0 or re.search(r"^\s*Error|fatal", output, re.M | re.I):
         sys.exit(f"{bench}: ngspice failed in {name}, see {name}.log")
     results = {}
-    for key, value in re.findall(r"^result (\w+) (\S+)$", run.stdout, re.M):
+    for key, value in re.findall(r"^result (\w+) (\S+)$", stdout, re.M):
         try:
             results[key] = float(value)
         except ValueError:

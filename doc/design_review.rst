@@ -210,7 +210,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 40
      - serious
      - On the extraction with wiring resistance the first drawn core read 5.05 dB of noise figure and -8.03 dB of S11 at ss_hot, where the capacitance-only extraction with a gate estimate read 4.53 dB and -9.45 dB.
-     - M1 redrawn as 256 fingers of 2.5 um with a centre-fed gate frame (Magic's lumped gate 1.0 ohm), its source wiring at 0.19 ohm, M4 in segments along M1. No estimate is added to an extraction. The rf rows are judged on the extraction with wiring resistance in signoff/almada_lna_rc.toml. The longer row raised RFIN's wiring capacitance from 104 to 394 fF, and S11 is open (almada_lna_rc:spec:s11).
+     - M1 redrawn as 256 fingers of 2.5 um, folded into two rows that share a gate bar, with a centre-fed gate frame (Magic's lumped gate 1.00 ohm), its source wiring at 0.199 ohm, M4 in segments along M1. No estimate is added to an extraction. The rf rows are judged on the extraction with wiring resistance in signoff/almada_lna_rc.toml, where the noise figure meets its row at every corner. RFIN's wiring capacitance is 222 fF against 104 fF on the earlier row, and S11 is open at ss_hot and ss_cold (almada_lna_rc:spec:s11).
      - almada_lna_rc rows gain, s11 and nf at the nominal run of every corner
    * - 41
      - serious
@@ -275,7 +275,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 53
      - serious
      - On the extraction with wiring resistance the model sweep and the two-tone run ran past signoff's time-out, and the spec group took 53 minutes.
-     - KLU for every .op, .ac, .sp and transient, the default solver for .noise alone, the two tones in a 100 ns window on a held-code deck, rf in two sessions, the model's cubic term at three codes, and each command bench's CPU time printed (cpu_s). The start-up runs on the seeds still cost too much on that extraction, so the sign-off configuration stays on capacitance only and a second configuration runs every bench's nominal on the extraction with wiring resistance, side by side in CI, with the nominal difference printed at every corner.
+     - KLU for every .op, .ac, .sp and transient, the default solver for .noise alone, the two tones in a 100 ns window on a held-code deck, rf in two sessions, the model's cubic term at three codes and its noise at the even codes, each command bench's CPU time printed (cpu_s), and the cores of make test shared between the two configurations. The start-up runs on the seeds still cost too much on that extraction, so the sign-off configuration stays on capacitance only and a second configuration runs every bench's nominal on the extraction with wiring resistance, side by side in CI, with the nominal difference printed at every corner.
      - CI wall time, cpu_s of each command bench, rusage in the start-up log, make test
    * - 54
      - moderate
@@ -285,5 +285,5 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 55
      - minor
      - Each ohm in M1's source costs about 18% of gain outside the loop.
-     - M1's source wiring is 0.19 ohm from every finger to the VSS pin, read from Magic's network.
+     - M1's source wiring is 0.199 ohm from every finger to the VSS pin, read from Magic's network.
      - make layout prints m1_source_ohm (layout/wiring.py)

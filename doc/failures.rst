@@ -197,15 +197,24 @@ The calibration transient takes 60 to 69 s of each command bench. In the model b
 Input match lost on the extraction with wiring resistance
 ---------------------------------------------------------
 
-With M1 redrawn as 256 fingers of 2.5 um, the rf bench on the extraction with wiring resistance read S11 of -5.7 dB, a noise figure of 5.20 dB and 13.3 dB of gain at ss_hot, against -11.5 dB, 4.38 dB and 14.6 dB on the schematic (``signoff sim`` of the rf bench at ss_hot, nominal, on a copy of the configuration with ``parasitics = "rc"``). The row of short fingers is about 200 um long, and RFIN's wiring capacitance rose from 104 to 394 fF, D1's from 214 to 437 fF and OUT's from 127 to 210 fF (doc/layout.rst, Results). The input reads 37 - j47 ohm at 2.37 GHz. Three attempts were made, each judged by the same run at ss_hot.
+With M1 redrawn as one row of 256 fingers of 2.5 um, the rf bench on the extraction with wiring resistance read S11 of -5.7 dB, a noise figure of 5.20 dB and 13.3 dB of gain at ss_hot, against -11.5 dB, 4.38 dB and 14.6 dB on the schematic (``signoff sim`` of the rf bench at ss_hot, nominal, on a copy of the configuration with ``parasitics = "rc"``). The row of short fingers is about 200 um long, and RFIN's wiring capacitance rose from 104 to 394 fF, D1's from 214 to 437 fF and OUT's from 127 to 210 fF (doc/layout.rst, Results). The input reads 37 - j47 ohm at 2.37 GHz. Three attempts were made, each judged by the same run at ss_hot.
 
-The first attempt cut the wiring capacitance of the drawing: the VSS plates kept off the gate frame, D1 and OUT, narrower straps and a shorter RFIN trunk. A draft of layout/lna_core.py brought RFIN to 222 fF, D1 to 277 fF and OUT to 159 fF, and read S11 of -6.78 dB, a noise figure of 4.96 dB and 13.3 dB of gain. That draft did not yet pass Magic's DRC and was not kept.
+The first attempt cut the wiring capacitance of the drawing. M1 was folded into two rows of 128 fingers that share a gate bar, RFIN was fed from RFB's head by a short neck, and the VSS plates were kept off the gate frame, D1 and OUT. RFIN fell to 222 fF, D1 to 277 fF and OUT to 159 fF, and ``signoff sim signoff/almada_lna_rc.toml rf --corner ss_hot`` read S11 of -6.80 dB, a noise figure of 4.97 dB and 13.3 dB of gain. The folded drawing is kept.
 
-The second attempt raised RFB from 4.1 to 5.0 and 6.0 um, which moved S11 to -4.99 and -4.41 dB, because the input's real part was already under 50 ohm.
+The second attempt raised RFB from 4.1 to 5.0 and 6.0 um on the single row, which moved S11 to -4.99 and -4.41 dB, because the input's real part was already under 50 ohm.
 
-The third attempt lowered RFB to 3.3 and 2.7 um. S11 read -6.62 and -7.58 dB, but the noise figure rose to 5.30 and 5.39 dB, so a shorter RFB trades the noise-figure row for the match. RFB stays at 4.1 um, and signoff/pending lists the rows that the extraction with wiring resistance misses.
+The third attempt lowered RFB to 3.3 and 2.7 um on the single row. S11 read -6.62 and -7.58 dB, but the noise figure rose to 5.30 and 5.39 dB, so a shorter RFB trades the noise-figure row for the match. RFB stays at 4.1 um.
+
+In the fresh-clone ``.ci/run`` at the commit that folded M1, S11 reads -6.81 dB at ss_hot and -7.77 dB at ss_cold on the extraction with wiring resistance and -7.72 dB at ss_hot on the capacitance-only extraction, and the noise figure meets its row at every corner, with 4.97 dB at ss_hot. signoff/pending lists the S11 rows.
 
 Quiet kick under its row on the redrawn core
 --------------------------------------------
 
 On the redrawn core with wiring resistance the 33 fC kick gave 49.4 mV of first response at RFOUT at tt, under the 50 mV that the kick row asks (``signoff sim`` of the startup bench at tt, extracted layout), because the larger input capacitance takes more of the charge. The kick was raised to 39 fC, still small-signal, and the kick row is met at every corner of the fresh-clone run.
+
+Model bench past its time-out in make test
+------------------------------------------
+
+In a fresh-clone ``.ci/run`` the model bench on the extraction with wiring resistance ran past signoff's 30-minute time-out at four of the five corners, so the model_agree and decision_changes rows of signoff/almada_lna_rc.toml had no value there. ``make test`` ran both sign-off configurations at once, each with as many runs as the machine has cores, so 16 ngspice runs shared 8 cores, and the CPU time of each run doubled. At ss_cold the calibration transient took 152 s and the code sweep 573 s of CPU, against 60 to 69 s and 147 s with up to three runs at once (Run time on the extraction with wiring resistance). ``make test`` now gives five eighths of the cores to the configuration on the extraction with wiring resistance and the rest to the other, so that no run waits for a core.
+
+With the cores shared, the next fresh-clone ``.ci/run`` still ran past the time-out at ff_cold. There every operating point of the sweep needs gmin stepping, and the noise analysis, which must use the default solver, took about 26 s for its operating point against 3.6 s with KLU. In series, the sweep took 914 s of CPU and the three two-tone runs about 205 s each (``signoff sim signoff/almada_lna_rc.toml model --corner ff_cold`` alone on the machine). The model bench now simulates the noise at the even codes, the top code and the calibrated code, and interpolates its logarithm between them, which stays within 0.04 dB of the density simulated at every code in that run's tables at tt, ss_hot, ss_hot_rlow and ss_cold. The sweep skips the direct iterations before gmin stepping, and it runs beside the two-tone runs, each on one thread. The same command then took 1,087 s of wall time and 1,780 s of CPU, and the calibrated gain, code and noise figure read as before.

@@ -200,9 +200,9 @@ A single row of 256 fingers of 2.5 um is about 200 um long, three times the earl
      - 125 fF
      - 118 fF
 
-RFIN's added capacitance and the slower output node turn the input capacitive. At ss_hot on the extraction with wiring resistance the input reads 37 - j47 ohm at 2.37 GHz and S11 -5.7 dB, where the schematic reads -11.5 dB. Removing RFIN's wiring capacitors alone from that netlist gave -8.0 dB, and removing OUT's and D1's alone gave -8.1 dB. doc/failures.rst (Input match lost on the extraction with wiring resistance) records the attempts, and signoff/pending lists the rows.
+RFIN's wiring capacitance and the slower output node turn the input capacitive. On the single row at ss_hot, on the extraction with wiring resistance, the input read 37 - j47 ohm at 2.37 GHz and S11 -5.7 dB, where the schematic reads -11.5 dB. Removing RFIN's wiring capacitors alone from that netlist gave -8.0 dB, and removing OUT's and D1's alone gave -8.1 dB. doc/failures.rst (Input match lost on the extraction with wiring resistance) records the attempts, of which the folded drawing is the first.
 
-The rf bench reads as follows at the nominal run of each corner in a fresh-clone ``.ci/run`` (signoff/almada_lna_rc.toml, extracted layout with wiring resistance). The gain lies from 12.68 dB (ss_hot_rlow) to 14.23 dB (ff_cold), with 14.10 dB at tt. S11 misses the -8 dB row at every corner, from -7.73 dB at tt to -5.71 dB at ss_hot. The noise figure is 4.16 dB at tt and 5.20 dB at ss_hot. S11, the noise figure at ss_hot and the rows that follow the search to code 31 at ss_hot_rlow are listed in signoff/pending with these figures. ``make test`` prints the nominal gain, S11, noise figure and tone gain of both extractions side by side at every corner.
+The rf bench reads as follows at the nominal run of each corner in the fresh-clone ``.ci/run`` at the commit that folded M1 (signoff/almada_lna_rc.toml, extracted layout with wiring resistance). The gain lies from 12.83 dB (ss_hot_rlow) to 14.25 dB (ff_cold), with 14.06 dB at tt. The noise figure is 4.00 dB at tt and 4.97 dB at ss_hot, and meets its row at every corner. S11 reads -9.25 dB at tt and misses the -8 dB row at ss_hot (-6.81 dB) and ss_cold (-7.77 dB). S11 and the rows that follow the search to code 31 at ss_hot_rlow are listed in signoff/pending with these figures. ``make test`` prints the nominal gain, S11, noise figure and tone gain of both extractions side by side at every corner.
 
 Use
 ---

@@ -22,7 +22,7 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-M1 is drawn as 256 fingers of 2.5 um with 0.19 ohm of source wiring (doc/layout.rst). On the core extracted with wiring resistance, at the nominal run of each corner in a fresh-clone `.ci/run` (signoff/almada_lna_rc.toml), the gain lies from 12.68 dB (ss_hot_rlow) to 14.23 dB (ff_cold), with 14.10 dB at tt, and the noise figure is 4.16 dB at tt and 5.20 dB at ss_hot. S11 misses the -8 dB row at every corner, from -7.73 dB at tt to -5.71 dB at ss_hot, because the longer row of short fingers quadrupled RFIN's wiring capacitance. signoff/pending lists these rows with their figures, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
+M1 is drawn as 256 fingers of 2.5 um in two rows, with 0.199 ohm of source wiring (doc/layout.rst). On the core extracted with wiring resistance, at the nominal run of each corner in the fresh-clone `.ci/run` at the commit that folded M1 (signoff/almada_lna_rc.toml), the gain lies from 12.83 dB (ss_hot_rlow) to 14.25 dB (ff_cold), with 14.06 dB at tt, and the noise figure is 4.00 dB at tt and 4.97 dB at ss_hot, within its row at every corner. S11 reads -9.25 dB at tt and misses the -8 dB row at ss_hot (-6.81 dB) and ss_cold (-7.77 dB), because the input device and its wiring load RFIN with more capacitance than the loop's real part can match. signoff/pending lists these rows with their figures, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
 
 ## Sign-off
 
@@ -79,7 +79,7 @@ The IP operates from -40 to 85 C. The held code serves a temperature change acro
 
 After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
 
-The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps at least 12.2 dB of gain and at most 4.80 dB of noise figure (ff_cold), and a code found at 85 C and held at -40 C keeps at least 14.3 dB and at most 3.16 dB (the warmed and cooled benches at four corners, on the extracted core). ENA therefore need not be cycled after a temperature change inside the range.
+The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps at least 13.31 dB of gain and at most 4.97 dB of noise figure, and a code found at 85 C and held at -40 C keeps at least 13.51 dB and at most 3.50 dB, both at ss_hot (the warmed and cooled benches at four corners, on the core extracted with wiring resistance, in the fresh-clone `.ci/run` at the commit that folded M1). ENA therefore need not be cycled after a temperature change inside the range.
 
 ## Files
 

@@ -56,8 +56,12 @@ def simulate(work, name, text, bench):
     deck = os.path.join(work, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+    # Written under another name and moved into place, because the model bench starts two runs at
+    # once in one folder, and a run starting while the other rewrote the file could read it empty.
+    spiceinit = os.path.join(work, ".spiceinit")
+    with open(f"{spiceinit}.{threading.get_ident()}", "w") as handle:
         handle.write(SPICEINIT)
+    os.replace(handle.name, spiceinit)
     environment = dict(os.environ, SPICE_USERINIT_DIR=work)
 
     # The CPU time is read from the run's own exit status, because a bench can run two ngspice

@@ -34,7 +34,7 @@ xmbc vbb vbb ng ng sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xmgc ng ng 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=10.32 ps=10.32
 xcbb vbb 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-xcore vdd 0 rf_pin rfout vg2b vbp vtail vsink vbb lna_core
+xcore vdd 0 rf_pin rfout vg2b vg2b vbp vtail vsink vbb lna_core
 
 vrf rf_src 0 dc 0 ac 1
 xinput rf_src rf_pin board_input

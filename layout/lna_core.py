@@ -637,12 +637,12 @@ def draw(sizes):
     out_riser = (rl[-1][0][2] + 0.5, rl[-1][0][2] + 2.5)
     d.stack("met3", "met4", out_riser[0], out_high[0], out_riser[1], out_high[1])
 
-    # VG2B: the two halves' frames joined on met2 at the left, where the label sits
+    # VCAS: the two halves' frames joined on met2 at the left, where the label sits
     link = (m4b["outer"][0], m4b["outer"][0] + SIDE)
     d.box("met2", link[0], m4b["strap_bottom"][0], link[1], m4a["strap_top"][1])
     d.cuts("via", link[0], m4b["strap_bottom"][0], link[1], m4b["strap_top"][1], (0.1, 0.1))
     d.cuts("via", link[0], m4a["strap_bottom"][0], link[1], m4a["strap_top"][1], (0.1, 0.1))
-    d.label("met1", "VG2B", m4a["outer"][0] + SIDE / 2, sum(m4a["strap_top"]) / 2)
+    d.label("met1", "VCAS", m4a["outer"][0] + SIDE / 2, sum(m4a["strap_top"]) / 2)
     d.label("met1", "VBP", mp["outer"][0] + SIDE / 2, sum(mp["strap_top"]) / 2)
 
     # feedback and buffer columns
@@ -663,7 +663,7 @@ def draw(sizes):
     d.box("met4", fb_left, head[1], fb_left + 2.0, fb["mid"][1])
     d.stack("met2", "met4", fb_left, fb["mid"][0], fb_left + 2.0, fb["mid"][1])
 
-    # RB beside the follower well, fed on met4 from the right joiner of the lower M4 half
+    # RB beside the follower well, VG2B at its lower head
     rb_width, rb_length, _ = sizes["RB"]
     rb_x = fb_left - 1.6
     rb_y = m4b["strap_bottom"][0]
@@ -671,9 +671,7 @@ def draw(sizes):
     pad = (rb_x - 1.2, rb[0][1], rb[0][2], rb[0][3])
     d.box("met1", *pad)
     d.stack("met1", "met4", pad[0], pad[1], pad[0] + 1.0, pad[3])
-    frame_end = (m4b["outer"][1] - SIDE, m4b["strap_bottom"][0], m4b["outer"][1], m4b["strap_top"][1])
-    d.stack("met1", "met4", *frame_end)
-    d.box("met4", frame_end[0], pad[1], pad[0] + 1.0, pad[1] + 1.0)
+    d.label("met1", "VG2B", *middle(pad))
 
     # RBB between the two columns, VBB at its lower head
     rbb_width, rbb_length, _ = sizes["RBB"]

@@ -25,7 +25,8 @@ xiset SETTLE VSS VSS VDD VDD SETTLEB sky130_fd_sc_hd__inv_2
 xbcomp DEC VSS VSS VDD VDD COMP sky130_fd_sc_hd__buf_2
 
 * blocks
-xcore VDD VSS RFIN RFOUT VG2B VBP VTAIL VSINK VBB lna_core
+* the cascode gate shares the follower's bias until it has a generator of its own
+xcore VDD VSS RFIN RFOUT VG2B VG2B VBP VTAIL VSINK VBB lna_core
 xdac VDD VSS IREF EN ENB C0 C1 C2 C3 C4 VG2B VBP VTAIL VSINK VBB VSTRP VSTRN IBC RFIN RFOUT lna_dac
 xsense VDD VSS RFIN VG2B VBP VSTRP VSTRN SEN SENB SETTLE SETTLEB STP STPB VA VB RA RB lna_sense
 xcomp VDD VSS VA VB RA RB AZI AZB LATCH SEN SENB IBC DEC lna_comp

@@ -1,4 +1,4 @@
-"""Prints the wiring resistance of RFIN and of M1's source from the core's extraction.
+"""Prints the wiring resistance of RFIN and of M1's source, and the wiring capacitance of RFIN, D1 and OUT, from the core's extraction.
 
 signoff's netlist joins each net's pieces into one network between the port and the device
 terminals, which puts each finger's gate poly in with the wiring. Magic's own network, which
@@ -74,6 +74,27 @@ def labels(path):
     return {port: label for port, label in pairs}
 
 
+def capacitance(path, nets):
+    """Wiring capacitance of each net, from the C lines of the extraction that touch it, where
+    Magic names a net's nodes after it (RFIN__label..., xgain_d1__..., out__...)."""
+    totals = dict.fromkeys(nets, 0.0)
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) < 4 or fields[0][0] not in "cC":
+                continue
+            ends = [field.split("__")[0] for field in fields[1:3]]
+            if ends[0] == ends[1]:
+                continue
+            for end in ends:
+                if end in totals:
+                    totals[end] += float(fields[3])
+    missing = [net for net, total in totals.items() if total == 0]
+    if missing:
+        sys.exit(f"wiring: no capacitance on {', '.join(missing)} in {path}")
+    return totals
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--extracted", default=EXTRACTED)
@@ -102,6 +123,8 @@ def main():
     print(f"m1_gate_poly_ohm = {with_poly - wiring:.3f}")
     print(f"m1_source_ohm = {source:.3f}")
     print(f"rfin_plus_source_ohm = {wiring + source:.3f}")
+    for net, farads in capacitance(options.extracted, ("RFIN", "xgain_d1", "out")).items():
+        print(f"{net.split('_')[-1].lower()}_wiring_ff = {farads * 1e15:.1f}")
 
 
 if __name__ == "__main__":

@@ -23,6 +23,14 @@ def test_two_fingers():
     assert figures["rfin_plus_source_ohm"] == pytest.approx(1.5, abs=1e-3)
 
 
+def test_wiring_capacitance():
+    # coupling counts on both nets, and a net's coupling to itself on neither
+    figures = figures_of(wiring("wiring_magic.spice"))
+    assert figures["rfin_wiring_ff"] == pytest.approx(3.0, abs=0.05)
+    assert figures["d1_wiring_ff"] == pytest.approx(5.5, abs=0.05)
+    assert figures["out_wiring_ff"] == pytest.approx(3.5, abs=0.05)
+
+
 def test_no_m1():
     assert_fails(wiring("wiring_no_m1.spice"), "wiring")
 

@@ -53,6 +53,8 @@ def noise_figure_db(frequency, inoise, at, source_resistance=50.0):
 def noise_factor(density, source_resistance=50.0):
     """F = 1 + S_in / (4 k T0 Rs) for the input-referred power density S_in in V^2/Hz, a
     number or an array."""
+    if not source_resistance > 0:
+        raise ValueError(f"source resistance {source_resistance:g} ohm is not positive")
     return 1 + density / (4 * BOLTZMANN * T0 * source_resistance)
 
 

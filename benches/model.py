@@ -114,7 +114,12 @@ def sweep(root, work, vdd, calibrated):
         for code in range(CODES))
     deck = SWEEP.format(preamble=preamble(root), held=held(root, 0, "model"), ports=NOISELESS_PORTS,
                         steps=steps)
-    results = simulate(work, "sweep", deck, "model")
+    return sweep_rows(simulate(work, "sweep", deck, "model"), noise_codes)
+
+
+def sweep_rows(results, noise_codes):
+    """The rows of the table, one a code, from the sweep's results, the noise simulated at
+    noise_codes."""
     rows = []
     for code in range(CODES):
         gain, pin, settle, compare = need(
@@ -139,7 +144,11 @@ def cubic(root, work, code):
                            tone=f"{TONE_VOLTS:.6g}", f1=f"{TONES[0]:g}", f2=f"{TONES[1]:g}",
                            stop=f"{TONE_WINDOW[1]:g}", name=name)
     simulate(work, name, deck, "model")
-    time, output, pin = read_transient(os.path.join(work, name + ".txt"))
+    return cubic_of(*read_transient(os.path.join(work, name + ".txt")))
+
+
+def cubic_of(time, output, pin):
+    """The cubic coefficient from the two-tone run's output and pin voltages."""
     step = uniform_step(time)
     span = window(time, step, *TONE_WINDOW, TONES)
     f1, f2 = TONES
@@ -179,6 +188,37 @@ def model_calibration(root, work):
     return int(found["code"]), float(found["gain_db"])
 
 
+def add_cubic(rows, simulated):
+    """Adds the cubic term, interpolated between the simulated codes, and the noise referred to
+    the pin to each row."""
+    for code, row in enumerate(rows):
+        row["a3"] = float(np.interp(code, CUBIC_CODES, simulated))
+        row["noise"] = row["inoise"] * row["pin"]
+
+
+def figures(rows, code, model_code, model_gain_db):
+    """The bench's 'name = value' lines, the CPU time left out, at the calibrated code."""
+    gain_db = 20 * math.log10(rows[code]["gain"])
+    decisions = [row["margin"] > 0 for row in rows]
+    changes = sum(1 for low, high in zip(decisions, decisions[1:]) if low != high)
+    above = rows[min(code + 1, CODES - 1)]["gain"]
+    a1, a3 = rows[code]["gain"], rows[code]["a3"]
+
+    # intercept amplitude at the pin, referred back to the 50 ohm source's available power
+    source_ip3 = math.sqrt(4 / 3 * abs(a1 / a3)) / rows[code]["pin"]
+    iip3_dbm = 10 * math.log10(source_ip3 ** 2 / (8 * 50)) + 30
+
+    return [f"code = {code}",
+            f"model_code = {model_code}",
+            f"gain_db = {gain_db:.3f}",
+            f"model_gain_db = {model_gain_db:.3f}",
+            f"gain_err_db = {abs(model_gain_db - gain_db):.3f}",
+            f"decision_changes = {changes}",
+            f"lsb_db = {20 * math.log10(above / a1):.3f}",
+            f"nf_db = {10 * math.log10(noise_factor(rows[code]['inoise'] ** 2)):.3f}",
+            f"iip3_dbm = {iip3_dbm:.2f}"]
+
+
 def main():
     root, work = signoff_folders("model")
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -193,34 +233,13 @@ def main():
         cubics = pool.submit(lambda: [cubic(root, work, code) for code in CUBIC_CODES])
         rows, simulated = swept.result(), cubics.result()
 
-    # cubic term, interpolated between the simulated codes
-    for code, row in enumerate(rows):
-        row["a3"] = float(np.interp(code, CUBIC_CODES, simulated))
-        row["noise"] = row["inoise"] * row["pin"]
+    add_cubic(rows, simulated)
     write_table(os.path.join(work, TABLE), rows)
 
     model_code, model_gain_db = model_calibration(root, work)
 
-    code = calibration["code"]
-    gain_db = 20 * math.log10(rows[code]["gain"])
-    decisions = [row["margin"] > 0 for row in rows]
-    changes = sum(1 for low, high in zip(decisions, decisions[1:]) if low != high)
-    above = rows[min(code + 1, CODES - 1)]["gain"]
-    a1, a3 = rows[code]["gain"], rows[code]["a3"]
-
-    # intercept amplitude at the pin, referred back to the 50 ohm source's available power
-    source_ip3 = math.sqrt(4 / 3 * abs(a1 / a3)) / rows[code]["pin"]
-    iip3_dbm = 10 * math.log10(source_ip3 ** 2 / (8 * 50)) + 30
-
-    print(f"code = {code}")
-    print(f"model_code = {model_code}")
-    print(f"gain_db = {gain_db:.3f}")
-    print(f"model_gain_db = {model_gain_db:.3f}")
-    print(f"gain_err_db = {abs(model_gain_db - gain_db):.3f}")
-    print(f"decision_changes = {changes}")
-    print(f"lsb_db = {20 * math.log10(above / a1):.3f}")
-    print(f"nf_db = {10 * math.log10(noise_factor(rows[code]['inoise'] ** 2)):.3f}")
-    print(f"iip3_dbm = {iip3_dbm:.2f}")
+    for line in figures(rows, calibration["code"], model_code, model_gain_db):
+        print(line)
     report_cpu()
 
 

@@ -41,8 +41,17 @@ def band_gain(root, work, code, package):
     deck = BAND.format(preamble=preamble(root), held=held(root, code, "package", package),
                        points=BAND_POINTS, output=output, **fill)
     name = "band_package" if package else "band_ideal"
-    results = simulate(work, name, deck, "package")
+    return band_gains(simulate(work, name, deck, "package"))
+
+
+def band_gains(results):
+    """The gains in dB at the band's points, 2.40 to 2.48 GHz, from a band run's results."""
     return need(results, "package", *[f"gain_{index}" for index in range(BAND_POINTS)])
+
+
+def band_figures(packaged, ideal):
+    """The packaged gain at 2.44 GHz and the largest change that the package makes over the band."""
+    return packaged[CENTRE], max(abs(a - b) for a, b in zip(packaged, ideal))
 
 
 def main():
@@ -53,9 +62,11 @@ def main():
     packaged = band_gain(root, work, code, package=True)
     write_sparameters(root, work, "package", code, package=True)
 
+    gain_db, gain_change_db = band_figures(packaged, ideal)
+
     print(f"code = {code}")
-    print(f"gain_db = {packaged[CENTRE]:.3f}")
-    print(f"gain_change_db = {max(abs(a - b) for a, b in zip(packaged, ideal)):.4f}")
+    print(f"gain_db = {gain_db:.3f}")
+    print(f"gain_change_db = {gain_change_db:.4f}")
     run_tool(root, work, "package", "noise_figure.py", "noise.txt", "--freq", "2.44e9")
     run_tool(root, work, "package", "sparams.py", "sparams.txt", "--band", "2.40e9", "2.48e9",
              "--stability", "0.1e9", "20e9")

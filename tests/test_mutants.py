@@ -56,6 +56,29 @@ CATCHERS = {
     "iip3_products_swapped": (
         ["test_iip3.py::test_cubic_amplifier_unequal_tones"],
         ["test_iip3.py::test_cubic_amplifier_numbers"]),
+    "package_centre_point": (
+        ["test_package_bench.py::test_band_of_the_deck",
+         "test_package_bench.py::test_gain_on_a_sloped_band",
+         "test_package_bench.py::test_gain_with_a_peak_at_2_44_ghz"],
+        ["test_package_bench.py::test_gain_change_either_way"]),
+    "package_change_signed": (
+        ["test_package_bench.py::test_gain_change_either_way[0.3-0.1]",
+         "test_package_bench.py::test_gain_change_at_a_band_edge"],
+        ["test_package_bench.py::test_gain_on_a_sloped_band"]),
+    "model_gain_ten_log": (
+        ["test_model_bench.py::test_known_figures",
+         "test_model_bench.py::test_gain_error_either_way"],
+        ["test_model_bench.py::test_every_decision_change_counted"]),
+    "model_margin_swapped": (
+        ["test_model_bench.py::test_margin_sign",
+         "test_model_bench.py::test_margin_crosses_zero_between_codes_11_and_12"],
+        ["test_model_bench.py::test_known_figures"]),
+    "logic_first_figure": (
+        ["test_logic_bench.py::test_several_figure_lines_fail"],
+        ["test_logic_bench.py::test_one_figure_line"]),
+    "logic_exit_code_one": (
+        ["test_logic_bench.py::test_run_failing_stops[1]"],
+        ["test_logic_bench.py::test_run_returns_the_output_and_keeps_the_log"]),
 }
 
 
@@ -105,6 +128,7 @@ def apply_patch(patch, folder):
 
 def copy_project(folder):
     ignore = shutil.ignore_patterns("__pycache__", ".pytest_cache")
+    shutil.copytree(ROOT / "benches", folder / "benches", ignore=ignore)
     shutil.copytree(ROOT / "tools", folder / "tools", ignore=ignore)
     shutil.copytree(ROOT / "tests", folder / "tests", ignore=ignore)
 

@@ -9,7 +9,12 @@ BENCHES = startup rf uncal iip3 comp package warmed cooled
 CORNER ?= tt
 comma := ,
 space := $(empty) $(empty)
-JOBS ?= $(shell nproc)
+
+# simulations at once in every target, which CI raises to the machine's core count
+JOBS ?= 4
+
+# The model bench runs two ngspice runs at once in each of its runs, so it is given half the jobs.
+MODEL_JOBS = $(shell echo $$(( ($(JOBS) + 1) / 2 )))
 
 # The two configurations of make test share the cores, five eighths to the extraction with wiring
 # resistance, because with a full share each the model bench on that extraction ran past its time-out.
@@ -43,12 +48,12 @@ check-corner:
 
 # whole circuit at 27 C and 1.8 V
 typ: check-kit $(COSIM_LIB) $(CORE_GDS)
-	signoff sim $(RC_CONFIG) rf --corner tt
-	signoff sim $(CONFIG) startup --corner tt --samples 0
+	signoff sim $(RC_CONFIG) rf --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) startup --corner tt --samples 0 -j $(JOBS)
 
 # code sequence, final code and settled gain at one corner
 cal: check-kit check-corner $(COSIM_LIB) $(CORE_GDS)
-	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0 -j $(JOBS)
 
 # every bench at every corner with the mismatch seeds, then one table by corner
 corners: check-kit $(COSIM_LIB) $(CORE_GDS)
@@ -57,20 +62,20 @@ corners: check-kit $(COSIM_LIB) $(CORE_GDS)
 
 # lna_cal around the real-number model in Verilator, and its reset test in Icarus
 logic:
-	signoff sim $(CONFIG) logic --corner tt
+	signoff sim $(CONFIG) logic --corner tt -j $(JOBS)
 
 # the real-number model, linted and compiled, then its bench at one corner
 model: check-kit check-corner $(COSIM_LIB) $(CORE_GDS)
 	verilator --lint-only model/lna_model.sv rtl/lna_cal.sv --top-module lna_model
 	mkdir -p build/model
 	iverilog -g2012 -o build/model/lna_model.vvp model/lna_model.sv rtl/lna_cal.sv
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) -j $(MODEL_JOBS)
 
 # the datasheet's runs, its pictures in doc/ and its figures of merit
 datasheet: check-kit $(COSIM_LIB) $(CORE_GDS)
-	signoff sim benches/datasheet.toml frequency iip3 --corner tt -j 2 --out build/datasheet
-	signoff sim benches/datasheet.toml hand --corner tt --schematic --out build/datasheet_hand
-	signoff sim benches/datasheet.toml model --corner $(subst $(space),$(comma),$(CORNERS)) -j $(JOBS) --out build/datasheet_model
+	signoff sim benches/datasheet.toml frequency iip3 --corner tt -j $(JOBS) --out build/datasheet
+	signoff sim benches/datasheet.toml hand --corner tt --schematic -j $(JOBS) --out build/datasheet_hand
+	signoff sim benches/datasheet.toml model --corner $(subst $(space),$(comma),$(CORNERS)) -j $(MODEL_JOBS) --out build/datasheet_model
 	python3 doc/figures.py build/datasheet/spec build/datasheet_model/spec
 
 tools-test: $(COSIM_LIB)
@@ -78,7 +83,7 @@ tools-test: $(COSIM_LIB)
 
 # The two configurations run side by side, each into its own log, which is printed after both end.
 test: check-kit tools-test $(CORE_GDS)
-	signoff run signoff/lna_core.toml
+	signoff run signoff/lna_core.toml -j $(JOBS)
 	mkdir -p build
 	signoff run $(CONFIG) -j $(CAP_JOBS) > build/almada_lna.log 2>&1 & capacitance=$$!; \
 	signoff run $(RC_CONFIG) -j $(RC_JOBS) > build/almada_lna_rc.log 2>&1; resistance=$$?; \
@@ -95,7 +100,7 @@ clean:
 # once-only runs at the crossings outside the locked corners, recorded in doc/crossings.rst
 crossings: check-kit $(COSIM_LIB) $(CORE_GDS)
 	signoff sim benches/crossings.toml rf comp startup package --corner ff_hot_low,ff_rlow,sf,fs,ss_cold_rlow --samples 0 -j $(JOBS) --out build/crossings
-	signoff sim benches/crossings.toml powerdown --corner ff_hot --out build/pd
+	signoff sim benches/crossings.toml powerdown --corner ff_hot -j $(JOBS) --out build/pd
 
 # the drawn core: layout, its checks and extraction, and the rf bench on the extraction
 
@@ -118,4 +123,4 @@ layout-plot: $(CORE_GDS)
 .PHONY: flow
 
 flow: check-kit
-	signoff sim $(CONFIG) flow --corner tt
+	signoff sim $(CONFIG) flow --corner tt -j $(JOBS)

@@ -34,7 +34,7 @@ The tools needed are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys w
 
 ```
 make typ       # the whole circuit at 27 C and 1.8 V: S-parameters, .noise and the start-up transient
-make test      # the tool and logic tests, then signoff run, as CI runs them
+make test JOBS=$(nproc)  # the tool and logic tests, then signoff run, as CI runs them
 make model     # lint and compile the real-number model, then its bench at one corner (CORNER=tt)
 make logic     # the self-checking lna_cal bench in Verilator and the reset test in Icarus
 make flow      # lna_cal through the stock OpenROAD flow, timed slow and fast with a 5% derate

@@ -71,7 +71,7 @@ model: check-kit check-corner $(COSIM_LIB) $(CORE_GDS)
 	iverilog -g2012 -o build/model/lna_model.vvp model/lna_model.sv rtl/lna_cal.sv
 	signoff sim $(CONFIG) model --corner $(CORNER) -j $(MODEL_JOBS)
 
-# the datasheet's runs, its pictures in doc/ and its figures of merit
+# the datasheet's runs with the hand prediction of doc/hand.py, its pictures in doc/ and its figures of merit
 datasheet: check-kit $(COSIM_LIB) $(CORE_GDS)
 	signoff sim benches/datasheet.toml frequency iip3 --corner tt -j $(JOBS) --out build/datasheet
 	signoff sim benches/datasheet.toml hand --corner tt --schematic -j $(JOBS) --out build/datasheet_hand

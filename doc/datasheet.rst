@@ -236,7 +236,7 @@ With the bandwidth above, the voltage gain of 5.28 (14.46 dB), 22.1 mW, a noise 
 Hand prediction
 ---------------
 
-The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the thesis, section 4.3 and its equations 4.3 to 4.5, with the small-signal parameters of each device taken alone at its operating point at tt and code 15 (the hand bench, ``make datasheet``, on the schematic of lna_core). The blocks are extended beyond the thesis' equations where the simpler form missed. The amplifying block keeps M1's drain node, where M1's output conductance of 6.5 mS stands against the cascode's 66 mS. Without it the predicted input resistance was 25 ohm against 46 ohm simulated. The feedback block keeps the coupling capacitor CC, the follower gate's bias resistor RB and the tail's output. The buffer is a follower into the mixer load behind CB, whose division with the follower's gate capacitance took 0.8 dB off the predicted gain, and M1's gate-resistance estimate of 1.36 ohm, which the command benches add on the core's schematic, is in series with the input. Each block's Y-parameters are found by eliminating its inner nodes from its nodal admittance matrix.
+The gain and input impedance at 2.44 GHz are predicted from the Y-matrix of the thesis, section 4.3 and its equations 4.3 to 4.5, with the small-signal parameters of each device taken alone at its operating point at tt and code 15 (the hand bench, doc/hand.py, run by ``make datasheet`` on the schematic of lna_core). The blocks are extended beyond the thesis' equations where the simpler form missed. The amplifying block keeps M1's drain node, where M1's output conductance of 6.5 mS stands against the cascode's 66 mS. Without it the predicted input resistance was 25 ohm against 46 ohm simulated. The feedback block keeps the coupling capacitor CC, the follower gate's bias resistor RB and the tail's output. The buffer is a follower into the mixer load behind CB, whose division with the follower's gate capacitance took 0.8 dB off the predicted gain, and M1's gate-resistance estimate of 1.36 ohm, which the command benches add on the core's schematic, is in series with the input. Each block's Y-parameters are found by eliminating its inner nodes from its nodal admittance matrix.
 
 .. list-table:: Small-signal parameters at tt, code 15
    :header-rows: 1

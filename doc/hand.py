@@ -8,7 +8,9 @@ import sys
 
 import numpy as np
 
-from ngspice_run import (calibrate, gate_estimate, held, need, preamble, report_cpu,
+# The datasheet's scripts live in doc/, so the benches' shared module is found by its path.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "benches"))
+from ngspice_run import (calibrate, gate_estimate, held, need, preamble, report_cpu,  # noqa: E402
                          schematic_element, signoff_folders, simulate)
 
 FREQUENCY = 2.44e9

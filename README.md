@@ -94,4 +94,4 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 | tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
 | signoff/ | the locked limits, the sign-off configuration on the capacitance-only extraction, the configuration on the extraction with wiring resistance, the core's analog configuration and the pending list |
 | layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
-| doc/ | the datasheet and the script of its pictures, the design review table, the design failure notes, the crossing runs, the logic flow and the core layout |
+| doc/ | the datasheet, its hand prediction (hand.py, a command bench of benches/datasheet.toml) and the script of its pictures, the design review table, the design failure notes, the crossing runs, the logic flow and the core layout |

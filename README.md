@@ -22,7 +22,30 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 ## Results
 
-M1 is drawn as 256 fingers of 2.5 um in two rows, with 0.199 ohm of source wiring (doc/layout.rst). On the core extracted with wiring resistance, at the nominal run of each corner in the fresh-clone `.ci/run` at the commit that folded M1 (signoff/almada_lna_rc.toml), the gain lies from 12.83 dB (ss_hot_rlow) to 14.25 dB (ff_cold), with 14.06 dB at tt, and the noise figure is 4.00 dB at tt and 4.97 dB at ss_hot, within its row at every corner. S11 reads -9.25 dB at tt and misses the -8 dB row at ss_hot (-6.81 dB) and ss_cold (-7.77 dB), because the input device and its wiring load RFIN with more capacitance than the loop's real part can match. signoff/pending lists these rows with their figures, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
+The table gives each row of the specification and of the two sign-off configurations at tt and at its worst corner or mismatch seed, with the run that holds the worst figure. On an extraction, lna_core is extracted by Magic, with wiring resistance (signoff/almada_lna_rc.toml, the nominal run of each corner) or with capacitance only (signoff/almada_lna.toml, with the mismatch seeds), and every other block is simulated on its schematic. A model row comes from the real-number model. Met says whether the worst figure meets the limit, and a stretch row gates nothing.
+
+The table was written by `python3 tools/results_table.py signoff/almada_lna.toml build/quoted/almada_lna.values.csv signoff/almada_lna_rc.toml build/quoted/almada_lna_rc.values.csv`, from the figures of the fresh-clone `.ci/run` at the commit that folded M1. The two values.csv files were typed from the figures of that run which this README and signoff/pending quoted, and held no others. A worst figure is therefore the worst of those quoted, a tt cell is empty where no tt figure was quoted, and the rows named under the table have no figure here. After `make test`, `python3 tools/results_table.py` with no arguments writes the table of that run from build/signoff/.
+
+| Figure | tt | Worst | Where | Limit | Bench | Netlist | Met |
+|---|---|---|---|---|---|---|---|
+| gain | 14.06 dB | 12.83 dB | ss_hot_rlow | at least 10 dB | rf | extraction with resistance | yes |
+| s11 | -9.25 dB | -6.81 dB | ss_hot | at most -8 dB | rf | extraction with resistance | no |
+| nf | 4.00 dB | 4.97 dB | ss_hot | at most 5 dB | rf | extraction with resistance | yes |
+| nf_typ | 4.00 dB | 4.00 dB | tt | at most 4 dB, stretch | rf | extraction with resistance | yes |
+| decision_changes |  | 2 | ss_hot | exactly 1 | model | extraction with capacitance | no |
+| gain_warmed |  | 13.31 dB | ss_hot | at least 10 dB | warmed | extraction with resistance | yes |
+| nf_warmed |  | 4.97 dB | ss_hot | at most 5 dB | warmed | extraction with resistance | yes |
+| gain_cooled |  | 13.51 dB | ss_hot | at least 10 dB | cooled | extraction with resistance | yes |
+| nf_cooled |  | 3.50 dB | ss_hot | at most 5 dB | cooled | extraction with resistance | yes |
+| package_gain |  | 0.547 dB | ss_hot_rlow | at most 0.5 dB | package | extraction with resistance | no |
+| s11_seeds |  | -7.72 dB | ss_hot seed 6 | at most -8 dB | rf | extraction with capacitance | no |
+| settled_code |  | 31 | ss_hot_rlow | 1 to 30 | startup | extraction with resistance | no |
+| stack_headroom |  | 6.5 mV | ss_hot_rlow | at least 150 mV | rf | extraction with capacitance | no |
+| supply_step |  | 0.361 dB | ss_hot_rlow | at most 0.3 dB | rf | extraction with resistance | no |
+
+No run holds a figure of gain_cal_typ, gain_cal_top, gain_cal_bottom, gain_uncal_top, gain_uncal_bottom, k, delta, cal_time, power, iip3, function_typ, function, quiet, model_agree, logic_bench, logic_reset, setup_slack, hold_slack, route_clean, package_k, package_delta, package_s11, package_nf, comp_decisions, gain_seeds, nf_seeds, buffer_sink_margin, buffer_feed_margin, kick.
+
+M1 is drawn as 256 fingers of 2.5 um in two rows, with 0.199 ohm of source wiring (doc/layout.rst). In the same run, on the extraction with wiring resistance, the gain is highest at ff_cold (14.25 dB), and S11 misses its row at ss_hot and at ss_cold (-7.77 dB), because the input device and its wiring load RFIN with more capacitance than the loop's real part can match. signoff/pending lists every row that is not met with its reason and figure, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
 
 ## Sign-off
 
@@ -47,7 +70,7 @@ make datasheet # the datasheet's curves, hand prediction and model sweep, and it
 make layout  # draw lna_core, check and extract it, print its input wiring, and run rf on the extraction at tt
 ```
 
-The layout script needs a Python with the klayout module (PYTHON_EXE, else python3). `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
+Every target runs at most JOBS simulations at once, 4 unless it is set (`make typ JOBS=2`), and CI passes the machine's core count to `make test`. A target that simulates the core draws it first when build/layout/lna_core.gds is missing or older than its sources. The layout script needs a Python with the klayout module (PYTHON_EXE, else python3). `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.
 
 The receiver's chip simulation can use model/lna_model.sv in place of the transistors. Its pins are the IP's, with the supplies, IREF and the RF signals as reals, and it reads the table that the model bench writes into its run folder for the corner needed (for example build/signoff/almada_lna.sim.model/spec/model/tt/lna_model_table.txt after `make model`). It contains lna_cal, so ENA, CLK and RST_N calibrate it as they do the IP.
 
@@ -73,13 +96,13 @@ doc/datasheet.rst (Real-number model) gives its equation, ports and table.
 | CAL_DONE | output | high once the code is held |
 | CODE[4:0] | output | the held code, for readback |
 
-The IP operates from -40 to 85 C. The held code serves a temperature change across the whole range in either direction: a code found at one end keeps the gain and noise-figure rows at the other end (the warmed and cooled benches). Changes between inner temperatures are smaller and have not been simulated.
+The IP operates from -40 to 85 C.
 
 ## Operation
 
 After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
 
-The code is held while the chip's temperature changes. A code found at -40 C and held at 85 C keeps at least 13.31 dB of gain and at most 4.97 dB of noise figure, and a code found at 85 C and held at -40 C keeps at least 13.51 dB and at most 3.50 dB, both at ss_hot (the warmed and cooled benches at four corners, on the core extracted with wiring resistance, in the fresh-clone `.ci/run` at the commit that folded M1). ENA therefore need not be cycled after a temperature change inside the range.
+The code is held while the chip's temperature changes. A code found at one end of the temperature range and held at the other keeps the gain and noise-figure rows, in either direction (gain_warmed, nf_warmed, gain_cooled and nf_cooled in Results), so ENA need not be cycled after a temperature change inside the range. Changes between inner temperatures are smaller and have not been simulated.
 
 ## Files
 
@@ -91,7 +114,7 @@ The code is held while the chip's temperature changes. A code found at -40 C and
 | tb/ | the self-checking lna_cal bench (Verilator) and the reset test (Icarus) |
 | flow/ | the OpenROAD flow settings and constraints of lna_cal |
 | benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, mixer load and package (board.spice), and the crossings and datasheet configurations |
-| tools/ | the S-parameter, noise-figure and IIP3 calculations, with tests in tests/ |
+| tools/ | the S-parameter, noise-figure and IIP3 calculations, the tables of figures by corner and of results, and the difference between the two extractions, with tests in tests/ |
 | signoff/ | the locked limits, the sign-off configuration on the capacitance-only extraction, the configuration on the extraction with wiring resistance, the core's analog configuration and the pending list |
 | layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
 | doc/ | the datasheet, its hand prediction (hand.py, a command bench of benches/datasheet.toml) and the script of its pictures, the design review table, the design failure notes, the crossing runs, the logic flow and the core layout |

@@ -66,7 +66,7 @@ def reference(name, bench):
 
 
 def main():
-    root, work = signoff_folders("core")
+    root, work = signoff_folders("core", "signoff/lna_core.toml")
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = reference("code", "core")
     m1_reference = reference("m1_ma", "core")

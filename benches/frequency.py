@@ -60,7 +60,7 @@ def bandwidth(frequency, gain_db, s11_db):
 
 
 def main():
-    root, work = signoff_folders("frequency")
+    root, work = signoff_folders("frequency", "benches/datasheet.toml")
     code = calibrate(root, work, "frequency")["code"]
     deck = SWEEP.format(preamble=preamble(root), held=held(root, code, "frequency"),
                         ports=NOISELESS_PORTS)

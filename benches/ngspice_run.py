@@ -42,12 +42,12 @@ cpu_seconds = [0.0]
 cpu_lock = threading.Lock()
 
 
-def signoff_folders(bench):
+def signoff_folders(bench, config="signoff/almada_lna.toml"):
     """Returns the project root and the run folder, or stops when signoff did not start the bench."""
     missing = [name for name in SIGNOFF_VARIABLES if name not in os.environ]
     if missing:
         sys.exit(f"{bench}: this bench runs under signoff, which sets {', '.join(missing)}. "
-                 f"Run it as: signoff sim signoff/almada_lna.toml {bench} --corner tt")
+                 f"Run it as: signoff sim {config} {bench} --corner tt")
     return os.getcwd(), os.environ["SIGNOFF_DIR"]
 
 

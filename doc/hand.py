@@ -234,7 +234,7 @@ def predict(p, rg):
 
 
 def main():
-    root, work = signoff_folders("hand")
+    root, work = signoff_folders("hand", "benches/datasheet.toml")
     code = calibrate(root, work, "hand")["code"]
 
     elements = {name: schematic_element(root, cell, instance, "hand")

@@ -15,7 +15,6 @@ COPIES = {
     ("spice/lna_sense.spice", "XM4A"): "XM4",
     ("spice/lna_sense.spice", "XM4B"): "XM4",
     ("spice/lna_dac.spice", "XM1C"): "XM1",
-    ("benches/core.sp", "xm1c"): "XM1",
 }
 ORIGINALS = "spice/lna_gain.spice"
 

@@ -476,6 +476,8 @@ TAP = 0.42       # substrate tap row between M1 and MP's n-well
 TRUNK = 6.0      # VSS from M1's source plate down to the cell's lower edge
 VDD_STRAP = 6.0  # VDD across the cell
 RISER = 0.5      # a bias net's met2 down to its pin
+BLEED_RISER = 1.2   # VBP's, wider because it runs the whole height of the gain stage
+GUARD_METAL = 0.5   # met1 along the outside of the gain stage's guard ring
 SINK_METAL = 0.6    # met1 of the sinks' columns, which carry a whole column's current to one end
 MP_METAL = 0.2      # half the width of MP's column metal
 END_METAL = 0.175   # half the width of an end column's metal, clear of the frame's joiner
@@ -726,6 +728,10 @@ def draw(sizes):
     m4b["nf"] = m4a["nf"] = m4_fingers
     ring_top = max(m4a["strap_top"][1] + CLEAR, mp_ring[3] + 0.2 + 0.5) + RING
     d.ring(0, ring_bottom, gain_right, ring_top, RING, "p")
+    # The ring's sides are widened outwards on met1, because M1's body reaches VSS along the
+    # ring and through its one joint. Its upper and lower sides stay narrow, clear of the OUT bands.
+    d.box("met1", -GUARD_METAL, ring_bottom, 0, ring_top)
+    d.box("met1", gain_right, ring_bottom, gain_right + GUARD_METAL, ring_top)
 
     # VSS: the sources of both rows up to one met3 plate over both rows and their shared bar,
     # met4 over it, and the plate out to the trunk beyond the ring's right side
@@ -771,7 +777,8 @@ def draw(sizes):
     d.pin("VSS", "met3", trunk[0], 0, trunk[1], 1.0, "INOUT", "GROUND")
 
     # the guard ring meets VSS at one point only, a met1 tab from its right side to the trunk
-    tab = (ring_inner_right, ring_bottom + 0.5, trunk[0] + 1.0, ring_bottom + 1.5)
+    # level with M1's rows
+    tab = (ring_inner_right, plate[1], trunk[0] + 1.0, plate[1] + 1.0)
     d.box("met1", *tab)
     d.cuts("via", trunk[0], tab[1], tab[2], tab[3])
 
@@ -883,26 +890,26 @@ def draw(sizes):
     d.wire("OUT", "link", ["met4"], OUT_LINK, link)
     d.through("OUT", "link", "via3", min(low_cuts["via3"], high_cuts["via3"]), link)
 
-    # VCAS: the two halves' frames joined on met2 at the left, and the lower half's right
-    # joiner out over the ring's right side and down to the lower edge
+    # VCAS: the two halves' frames joined on met2 at the left, and out under the OUT link to
+    # the left edge, where both halves are nearest
     link = (m4b["outer"][0], m4b["outer"][0] + SIDE)
     d.box("met2", link[0], m4b["strap_bottom"][0], link[1], m4a["strap_top"][1])
     d.cuts("via", link[0], m4b["strap_bottom"][0], link[1], m4b["strap_top"][1], (0.1, 0.1))
     d.cuts("via", link[0], m4a["strap_bottom"][0], link[1], m4a["strap_top"][1], (0.1, 0.1))
-    vcas = (gain_right + 0.4, gain_right + 0.4 + RISER)
-    joiner = (m4b["outer"][1] - SIDE, m4b["strap_bottom"][0], m4b["outer"][1], m4b["strap_bottom"][0] + 1.0)
-    d.cuts("via", *joiner, (0.1, 0.1))
-    d.box("met2", joiner[0], joiner[1], vcas[1], joiner[3])
-    d.box("met2", vcas[0], 0, vcas[1], joiner[3])
-    d.pin("VCAS", "met2", vcas[0], 0, vcas[1], 1.0, "INPUT", "SIGNAL")
-    d.label("met2", "VCAS", sum(vcas) / 2, 0.5)
+    vcas = m4b["strap_top"]
+    d.box("met2", out_left, vcas[0], link[1], vcas[1])
+    d.pin("VCAS", "met2", out_left, vcas[0], out_left + 1.0, vcas[1], "INPUT", "SIGNAL")
+    d.label("met2", "VCAS", out_left + 0.5, sum(vcas) / 2)
 
     # VBP: the right joiner of MP's frame out over the ring's right side and down past the trunk
-    vbp = (trunk[1] + 0.4, trunk[1] + 0.4 + RISER)
+    vbp = (trunk[1] + 0.4, trunk[1] + 0.4 + BLEED_RISER)
     joiner = (mp["outer"][1] - SIDE, mp["strap_bottom"][0], mp["outer"][1], mp["strap_bottom"][0] + 1.0)
     d.cuts("via", *joiner, (0.1, 0.1))
     d.box("met2", joiner[0], joiner[1], vbp[1], joiner[3])
     d.box("met2", vbp[0], 0, vbp[1], joiner[3])
+    d.stack("met2", "met3", vbp[0], 2.4, vbp[1], joiner[3])
+    d.stack("met2", "met3", joiner[0] + SIDE + 0.3, joiner[1], vbp[0] - 0.1, joiner[3])
+    d.box("met3", vbp[0] - 0.1, joiner[1], vbp[1], joiner[3])
     d.pin("VBP", "met2", vbp[0], 0, vbp[1], 1.0, "INPUT", "SIGNAL")
     d.label("met2", "VBP", sum(vbp) / 2, 0.5)
 

@@ -106,14 +106,16 @@ crossings: check-kit $(COSIM_LIB) $(CORE_GDS)
 
 .PHONY: layout layout-plot
 
-$(CORE_GDS): layout/lna_core.py spice/lna_gain.spice spice/lna_fb.spice spice/lna_buf.spice
+$(CORE_GDS): layout/lna_core.py spice/lna_core.spice spice/lna_gain.spice spice/lna_fb.spice spice/lna_buf.spice
 	$(PYTHON) layout/lna_core.py
 
-layout: $(CORE_GDS) $(COSIM_LIB)
-	signoff run signoff/lna_core.toml
+# The drawing is made again here so that its current-density table is printed every time.
+layout: check-kit $(COSIM_LIB)
+	$(PYTHON) layout/lna_core.py
+	signoff run signoff/lna_core.toml -j $(JOBS)
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/wiring.py
-	signoff sim $(RC_CONFIG) rf --corner tt
+	signoff sim $(RC_CONFIG) rf --corner tt --samples 0 -j $(JOBS)
 
 # the picture in doc/, redrawn by hand after a layout change
 layout-plot: $(CORE_GDS)

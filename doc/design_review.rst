@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), the findings of the review of the first circuit and of its fixes (25 to 39), and those of the review of the drawn core and of the plan's changes for it (40 to 55). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
+The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), the findings of the review of the first circuit and of its fixes (25 to 39), those of the review of the drawn core and of the plan's changes for it (40 to 55), and those of the review of the core on the extraction with wiring resistance (56 to 68). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -215,23 +215,23 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 41
      - serious
      - The core's own bench fed its bias pins from copies that are not the DAC's.
-     - Open. The core bench still biases the core from its own copies (core_bias).
-     - pending (core_bias)
+     - benches/core.py biases the extracted core through lna_dac's schematic at the code that the rf bench holds at that corner, with VCAS tied to VG2B as lna_analog ties them, and prints M1's current summed over its fingers beside the rf bench's, which the corner's parameters of signoff/lna_core.toml hold from a named run.
+     - signoff/lna_core.toml, row core_m1_current (M1's current within 2% of the rf bench's at tt, ss_hot and ff_cold)
    * - 42
      - serious
      - The M1 drain band and the bleed's and tail's columns run near the kit's average current limit, and VDD reaches the core on one met3 rail.
-     - Open (current_density).
-     - pending (current_density)
+     - Every wire and via is sized for the currents of code 31 at 85 C, at most half of the limit. layout/lna_core.py records each column, band, link, plate, trunk and strap with its current, prints the worst fraction of each net and stops above one half. VDD runs on a 6 um strap of met3 and met4, and M1's source current on a 6 um VSS trunk of met2 to met4.
+     - the layout script's density table, printed by every build of the GDS and by make layout (doc/layout.rst, Current density)
    * - 43
      - serious
      - The core has no pin geometry at its edge and no LEF view.
-     - Open (core_macro).
-     - pending (core_macro)
+     - Every port but RFIN has pin geometry at the cell's edge on met2, met3 or met4, and the layout script writes a LEF view. RFIN's pin stays at the gate frame's centre, because a way out to the edge put the neck in series with the input (rfin_pin).
+     - signoff's lef check in signoff/lna_core.toml; pending (rfin_pin)
    * - 44
      - moderate
      - No tap row between M1 and the bleed's n-well, the guard ring is M1's source, and the rows end with no dummy gates.
-     - Open (core_macro).
-     - pending (core_macro)
+     - A row of substrate taps between the upper D1 band and MP's n-well, joined to the guard ring. The ring meets VSS at one point, a met1 tab to the VSS trunk, and M1's sources reach VSS through their plate alone. Floating dummy poly stands off both ends of every segment of M1 and M4. The joint at one point costs 0.010 dB of noise figure at ss_hot against a ring joined along its side (doc/failures.rst, Input match and noise figure of the macro at ss_hot).
+     - DRC, LVS and extraction of signoff/lna_core.toml; the rf rows on the extraction with wiring resistance
    * - 45
      - serious
      - At ff_hot_low the search runs to code 31, and M1's current follows the trial code while calibrating, because the cascode and the follower share VG2B.
@@ -250,13 +250,13 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 48
      - moderate
      - Six of ten bugs planted in copies of the bench scripts survived the tests.
-     - Open (bench_tests).
-     - pending (bench_tests)
+     - Known-answer tests for the arithmetic of the package, model and logic benches, with unequal values in both orders and garbled inputs, and each of the six bugs as a patch in tests/mutants that a test catches. The noise factor refuses a source resistance that is zero or negative.
+     - tests/test_package_bench.py, tests/test_model_bench.py, tests/test_logic_bench.py, tests/test_noise_factor.py, tests/test_mutants.py
    * - 49
      - minor
      - make typ, make cal and make model stopped on a fresh clone until make layout had run, and the results were prose.
-     - The targets now depend on the drawn GDS, which is redrawn when the script or a subcircuit that it reads changes. The job bound and the results table are open (first_run).
-     - pending (first_run)
+     - The targets depend on the drawn GDS, which is redrawn when the script or a subcircuit that it reads changes. Every target runs at most JOBS simulations at once, 4 unless it is set. The README opens with a results table that tools/results_table.py writes from one named run.
+     - a fresh clone's make typ JOBS=2, which drew the core and exited 0 in 3 min 53 s; tests/test_results_table.py
    * - 50
      - serious
      - The ESD protection on RFIN must be sized before the input match is re-centred.
@@ -280,10 +280,75 @@ The table keeps the faults found by reviewing the plan before design, the cases 
    * - 54
      - moderate
      - The kit fits nfet_01v8 per width bin, so copies at 5 um fingers do not copy M1 at 2.5 um.
-     - Every copy of M1 and M4 (replicas, the DAC's stack copy, the core bench's copy) takes their 2.5 um finger and L 0.15 um. The 2.5 um bin needs about a fifth more current at ss and 85 C, so the bleed source was doubled and the DAC's base raised to 21 units (doc/failures.rst).
+     - Every copy of M1 and M4 (replicas and the DAC's stack copy) takes their 2.5 um finger and L 0.15 um. The 2.5 um bin needs about a fifth more current at ss and 85 C, so the bleed source was doubled and the DAC's base raised to 21 units (doc/failures.rst).
      - tests/test_fingers.py
    * - 55
      - minor
      - Each ohm in M1's source costs about 18% of gain outside the loop.
      - M1's source wiring is 0.199 ohm from every finger to the VSS pin, read from Magic's network.
      - make layout prints m1_source_ohm (layout/wiring.py)
+   * - 56
+     - serious
+     - S11 at ss_hot reads -6.81 dB on the extraction with wiring resistance: about 1.34 pF of input capacitance and a loop that lags 55 degrees at OUT leave the input admittance too little real part.
+     - Open. The input network is to be redesigned for the admittance budget, and the rf bench to print Yin, L and the lags (input_network).
+     - pending (almada_lna_rc:spec:s11, input_network)
+   * - 57
+     - serious
+     - The fold put 222 fF on RFIN, 277 fF on D1 and 160 fF on OUT, against budgets of 100, 140 and 80 fF.
+     - make layout now prints the wiring capacitance of RFIN, D1 and OUT (layout/wiring.py). The macro reads 222.5, 279.6 and 168.6 fF, and the budgets are open (input_network).
+     - make layout's wiring table; pending (input_network)
+   * - 58
+     - serious
+     - The noise figure has no room for the RFIN protection.
+     - Open (lna_esd, input_network).
+     - pending (lna_esd, input_network)
+   * - 59
+     - moderate
+     - The rf bench reads S11 with 50 ohm on RFOUT, not with the mixer's input.
+     - Open (input_network).
+     - pending (input_network)
+   * - 60
+     - moderate
+     - .ci/run installs Python packages with pip into the system's Python, which a distribution's own Python refuses.
+     - Open (ci_pip). .ci/run passes on these machines, where python3 is a separate installation.
+     - pending (ci_pip)
+   * - 61
+     - minor
+     - stack_headroom is marked out of reach on the shared VG2B node, before the planned cascode bias exists.
+     - Open until VCAS has a generator of its own (cascode_bias). lna_core now has the VCAS port.
+     - pending (cascode_bias)
+   * - 62
+     - moderate
+     - The held power at tt reads 23.9 mW against the 24 mW row, and the calibration peak in pending quoted another extraction's figure.
+     - Open (held_power, cal_peak_power).
+     - pending (held_power, cal_peak_power)
+   * - 63
+     - serious
+     - The protection multiplies F - 1 by about 1.2 to 1.25 at ss_hot.
+     - Open (lna_esd, input_network).
+     - pending (lna_esd, input_network)
+   * - 64
+     - serious
+     - The revised window of the die-side admittance cannot be reached with the folded core's loop.
+     - Open (input_network).
+     - pending (input_network)
+   * - 65
+     - moderate
+     - The protected S11 was read at two planes with two allowances, and only at 2.44 GHz.
+     - Open (lna_esd, input_network).
+     - pending (lna_esd, input_network)
+   * - 66
+     - moderate
+     - OUT's devices and wiring alone exceed its lag target at ss_hot.
+     - Open (input_network).
+     - pending (input_network)
+   * - 67
+     - serious
+     - At 10 MHz the loop is still partly closed, so the admittance there is not G0, and G0 is short rather than the loop gain.
+     - Open (input_network).
+     - pending (input_network)
+   * - 68
+     - serious
+     - The diodes of finding 50 hold 0.55 pF at RFIN, which the noise-figure row cannot carry.
+     - Open (lna_esd, input_network).
+     - pending (lna_esd, input_network)

@@ -218,3 +218,27 @@ Model bench past its time-out in make test
 In a fresh-clone ``.ci/run`` the model bench on the extraction with wiring resistance ran past signoff's 30-minute time-out at four of the five corners, so the model_agree and decision_changes rows of signoff/almada_lna_rc.toml had no value there. ``make test`` ran both sign-off configurations at once, each with as many runs as the machine has cores, so 16 ngspice runs shared 8 cores, and the CPU time of each run doubled. At ss_cold the calibration transient took 152 s and the code sweep 573 s of CPU, against 60 to 69 s and 147 s with up to three runs at once (Run time on the extraction with wiring resistance). ``make test`` now gives five eighths of the cores to the configuration on the extraction with wiring resistance and the rest to the other, so that no run waits for a core.
 
 With the cores shared, the next fresh-clone ``.ci/run`` still ran past the time-out at ff_cold. There every operating point of the sweep needs gmin stepping, and the noise analysis, which must use the default solver, took about 26 s for its operating point against 3.6 s with KLU. In series, the sweep took 914 s of CPU and the three two-tone runs about 205 s each (``signoff sim signoff/almada_lna_rc.toml model --corner ff_cold`` alone on the machine). The model bench now simulates the noise at the even codes, the top code and the calibrated code, and interpolates its logarithm between them, which stays within 0.04 dB of the density simulated at every code in that run's tables at tt, ss_hot, ss_hot_rlow and ss_cold. The sweep skips the direct iterations before gmin stepping, and it runs beside the two-tone runs, each on one thread. The same command then took 1,087 s of wall time and 1,780 s of CPU, and the calibrated gain, code and noise figure read as before.
+
+RFIN pin at the cell's edge
+---------------------------
+
+The first macro drawing took RFIN from RFB's upper head down to the cell's lower edge on a 2 um foot of met2 to met4, with RFB moved to the right of it, and put RFIN's label and pin at the foot. RFIN's wiring from the pin to the ends of M1's gate poly then read 2.89 ohm against 0.83 ohm, and its wiring capacitance 228 fF against 222 fF (``$PYTHON_EXE layout/wiring.py`` after ``signoff extract signoff/lna_core.toml lna_core``, extracted layout). The cause is the neck from the gate frame down to RFB, a 0.8 um met2 strip of about 12 um that crosses the D1 band, M4's lower half, the ring and the lower OUT band. With the pin at the frame's centre, the neck lies in the feedback path in series with RFB's 350 ohm. With the pin at the edge, it lies in series with the input, which at about 0.1 dB of noise figure for each ohm of gate wiring costs about 0.2 dB at ss_hot, where the noise-figure row had 0.03 dB to spare. A neck on met4 was not drawn, because it needs via2 and via3 fields at both ends, each cut of 3.4 ohm, and the lower strap leaves 0.4 um between the D1 band and the VSS plate for the upper field. The pin stays at the frame's centre on met2, and signoff/pending lists it (rfin_pin) for the input network's redesign, which moves the neck and RFB.
+
+Current density of the macro
+----------------------------
+
+The first run of the current-density table stopped the drawing with D1, FS, VDD and VSS above half of the limit at code 31 and 85 C. MP's columns (0.47 mA a column) and the sinks' columns (0.47 mA in M3's, 0.28 mA in MS's) carried it on met1 and met2 strips of 0.26 um, at 0.64 of the limit. Their strips between two gates were widened to 0.4 um for MP and 0.6 um for the sinks, while the end columns stay narrow, because a wider end strip came within 0.14 um of the gate frame's joiner and failed met1 and met2 spacing in both DRC decks. The OUT link of 1 um carried M4's lower half, 7.95 mA, and its via3 fields at the bands had room for six cuts, at 0.79 to 1.16 of the limit. The link is 2.5 um wide, both OUT bands carry met4 from the link (the lower one over its first third, the upper one as far as RL), and the link's current passes into the bands on met4, without a via3 field of its own. The D1 link of 1 um had six via3 cuts for the 2.55 mA between the D1 bands, at 0.89 of the limit, and is 2 um wide. M1's source current reached the VSS rail through the ring's right side, a met2 and met3 strip of 1.34 um, at 3.3 times the half limit, and now runs down a trunk of its own. The table's worst figure is now 0.47 (doc/layout.rst, Current density).
+
+The wider links and the met4 on the OUT bands raised OUT's wiring capacitance from 159 to 169 fF and D1's from 277 to 280 fF. An OUT band of 2 um in place of the met4 read 168 fF. A run of the rf bench at ss_hot on the extraction with wiring resistance with the links at their old widths and no met4 on the bands read 0.03 dB more gain and 0.004 dB less noise figure than the drawing with them (``signoff sim signoff/almada_lna_rc.toml rf --corner ss_hot --samples 0``, extracted layout, each on a copy of the drawing).
+
+Input match and noise figure of the macro at ss_hot
+---------------------------------------------------
+
+On the extraction with wiring resistance at ss_hot, the rf bench read 13.09 dB of gain, a noise figure of 5.017 dB and S11 of -6.60 dB on the macro, against 13.31 dB, 4.964 dB and -6.81 dB on the folded drawing before it (``signoff sim signoff/almada_lna_rc.toml rf --corner ss_hot --samples 0``, extracted layout, on this machine for both drawings). Each change was taken back alone on a copy of the drawing and run the same way, to find where the difference comes from.
+
+* The VDD strap of 6 um on met3 and met4 lowers the wiring between the VDD pin and RL's upper heads from 1.88 to 0.67 ohm. With the earlier rail of 2.5 um on met3 alone, the same drawing read 0.10 dB more gain, 0.024 dB less noise figure and S11 0.07 dB better. The rail's resistance was in series with RL, which the replicas' loads do not copy, so the folded drawing's gain and noise figure were flattered by supply wiring that the current density does not allow.
+* The bias pins at the cell's edge put the wiring of VCAS, VBP, VTAIL, VSINK and VBB between the pins and the gates, which the earlier labels on the gate frames left out. With every label back on its frame the same drawing read 0.028 dB less noise figure and S11 0.12 dB better. VCAS now leaves at the left edge where both halves of M4 meet (5.0 ohm to M4's gates against 11.2 ohm from the lower edge, and 4.6 ohm on the folded drawing's label), and VBP's riser is 1.2 um wide on met2 and met3 (17.6 ohm to MP's gates against 23.3 ohm, and 13.1 ohm on the folded drawing).
+* The guard ring's joint at one point puts the ring's met1 between M1's body and VSS. With the ring joined to the trunk along its whole right side the same drawing read 0.010 dB less noise figure, and widening the ring's sides on met1 took the body's resistance to VSS from 8.3 to 7.5 ohm. Widening its upper and lower sides too would have put VSS under the OUT bands and raised OUT's capacitance to 182 fF.
+* The tap row and the dummy poly each moved the figures by under 0.005 dB.
+
+The noise figure at ss_hot therefore misses its row by 0.017 dB on the macro, and signoff/pending lists it with the figure of the run that signs it off. The input network's redesign, with its target of 4.8 dB at ss_hot, is where the margin is won.

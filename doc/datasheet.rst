@@ -414,7 +414,7 @@ Layout
 .. image:: lna_core_layout.png
    :width: 100%
 
-lna_core is drawn by layout/lna_core.py and passes DRC in the kit's KLayout deck and in Magic, and LVS in netgen (signoff/lna_core.toml). M1 is one row of 256 fingers with its gates contacted at both ends, the cascode in segments along it, and the feedback and buffer followers each in an isolated p-well of their own. doc/layout.rst gives the floorplan, the extraction and the figures of the core extracted with wiring resistance. The other blocks are simulated on their schematics with junction areas.
+lna_core is drawn by layout/lna_core.py and passes DRC in the kit's KLayout deck and in Magic, and LVS in netgen (signoff/lna_core.toml). M1 is two rows of 128 fingers with their gates contacted at both ends, the cascode in segments along them, and the feedback and buffer followers each in an isolated p-well of their own. Every port but RFIN has pin geometry at the cell's edge, and a LEF view is written beside the GDS. doc/layout.rst gives the floorplan, the extraction and the figures of the core extracted with wiring resistance. The other blocks are simulated on their schematics with junction areas.
 
 Logic implementation
 --------------------

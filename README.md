@@ -49,7 +49,7 @@ M1 is drawn as 256 fingers of 2.5 um in two rows, with 0.199 ohm of source wirin
 
 ## Sign-off
 
-`signoff` is the sign-off tool of this project and must be installed to check it. Only a last line of SIGNOFF PASS means signed off. `make test` runs three configurations. signoff/lna_core.toml checks the drawn core alone (DRC, LVS, extraction and its core bench) and ends with SIGNOFF PASS. signoff/almada_lna.toml runs every bench at each corner of the locked limits, with the mismatch seeds, on the core extracted with capacitance only. signoff/almada_lna_rc.toml runs every bench at the nominal run of each corner on the core extracted with wiring resistance, and the rf rows (gain, S11 and noise figure) are judged there. The two run side by side, and `make test` prints their nominal gain, S11, noise figure and tone gain at every corner before their reports. Both end with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure, and what is not built yet.
+`signoff` is the sign-off tool of this project and must be installed to check it. Only a last line of SIGNOFF PASS means signed off. `make test` runs three configurations. signoff/lna_core.toml checks the drawn core alone (DRC, LVS, its LEF view, extraction and its core bench, which biases it through lna_dac's schematic) and ends with SIGNOFF PASS. signoff/almada_lna.toml runs every bench at each corner of the locked limits, with the mismatch seeds, on the core extracted with capacitance only. signoff/almada_lna_rc.toml runs every bench at the nominal run of each corner on the core extracted with wiring resistance, and the rf rows (gain, S11 and noise figure) are judged there. The two run side by side, and `make test` prints their nominal gain, S11, noise figure and tone gain at every corner before their reports. Both end with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure, and what is not built yet.
 
 ## Use
 
@@ -67,7 +67,7 @@ make datasheet # the datasheet's curves, hand prediction and model sweep, and it
 ```
 
 ```
-make layout  # draw lna_core, check and extract it, print its input wiring, and run rf on the extraction at tt
+make layout  # draw lna_core with its LEF view and current-density table, check and extract it, print its input wiring, and run rf on the extraction at tt
 ```
 
 Every target runs at most JOBS simulations at once, 4 unless it is set (`make typ JOBS=2`), and CI passes the machine's core count to `make test`. A target that simulates the core draws it first when build/layout/lna_core.gds is missing or older than its sources. The layout script needs a Python with the klayout module (PYTHON_EXE, else python3). `make cal CORNER=ss_hot` prints the trial codes, the final code and the settled gain at one corner. The Makefile checks CORNER and PDK_ROOT before it runs anything.

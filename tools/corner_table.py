@@ -9,7 +9,14 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 def read_values(path):
-    """Return the records of values.csv as (row, corner, sample, value, unit, netlist).
+    """Return the records of values.csv as (row, corner, sample, value, unit, netlist)."""
+    return [(row, corner, sample, value, unit, netlist)
+            for row, corner, sample, value, _, unit, netlist in read_figures(path)]
+
+
+def read_figures(path):
+    """Return the records of values.csv as (row, corner, sample, value, text, unit, netlist),
+    with the value's text kept as signoff printed it.
 
     A place reads 'CORNER' for the nominal run or 'CORNER sample N' for a mismatch seed.
     """
@@ -34,7 +41,7 @@ def read_values(path):
                 number_value = float(value)
             except ValueError:
                 raise ValueError(f"{path} line {number} has no number: {value!r}") from None
-            records.append((row, corner, sample, number_value, unit, netlist))
+            records.append((row, corner, sample, number_value, value, unit, netlist))
     if not records:
         raise ValueError(f"{path} holds no figures")
     return records

@@ -2,11 +2,11 @@
 """Table of results in Markdown from the spec/values.csv of sign-off runs and their configurations."""
 
 import argparse
-import csv
 import sys
 import tomllib
 
-COLUMNS = ("row", "where", "value", "unit", "netlist")
+from corner_table import read_figures
+
 DEFAULT_RUNS = ["signoff/almada_lna.toml", "build/signoff/almada_lna/spec/values.csv",
                 "signoff/almada_lna_rc.toml", "build/signoff/almada_lna_rc/spec/values.csv"]
 
@@ -53,35 +53,10 @@ def read_config(path):
 
 
 def read_values(path):
-    """Return the figures of values.csv as (row, corner, sample, value, text, unit), the
-    value's text kept as signoff printed it."""
-    with open(path, newline="") as file:
-        reader = csv.reader(file)
-        header = next(reader, None)
-        if header is None or tuple(header) != COLUMNS:
-            raise ValueError(f"{path} does not start with the header {','.join(COLUMNS)}")
-        records = []
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise ValueError(f"{path} line {number} has {len(fields)} fields, not {len(COLUMNS)}")
-            # signoff writes 'schematic' as the netlist whenever a bench holds any schematic
-            # cell, so what was simulated of lna_core is read from the configuration instead.
-            row, where, text, unit, _ = fields
-            place = where.split()
-            if len(place) == 1:
-                corner, sample = place[0], None
-            elif len(place) == 3 and place[1] == "sample" and place[2].isdigit():
-                corner, sample = place[0], int(place[2])
-            else:
-                raise ValueError(f"{path} line {number} names no corner: {where!r}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise ValueError(f"{path} line {number} has no number: {text!r}") from None
-            records.append((row, corner, sample, value, text, unit))
-    if not records:
-        raise ValueError(f"{path} holds no figures")
-    return records
+    """Return the figures of values.csv as (row, corner, sample, value, text, unit).
+    signoff writes 'schematic' as the netlist whenever a bench holds any schematic cell, so
+    what was simulated of lna_core is read from the configuration instead."""
+    return [record[:6] for record in read_figures(path)]
 
 
 def shortfall(value, row):

@@ -249,9 +249,9 @@ D1 gained 3 fF from its wider met4 link and MP's longer drain columns, and OUT g
 
 RFIN's wiring capacitance and the slower output node turn the input capacitive. On the single row at ss_hot, on the extraction with wiring resistance, the input read 37 - j47 ohm at 2.37 GHz and S11 -5.7 dB, where the schematic reads -11.5 dB. Removing RFIN's wiring capacitors alone from that netlist gave -8.0 dB, and removing OUT's and D1's alone gave -8.1 dB. doc/failures.rst (Input match lost on the extraction with wiring resistance) records the attempts, of which the folded drawing is the first.
 
-The rf bench reads as follows at the nominal run of each corner in the fresh-clone ``.ci/run`` at the commit that folded M1 (signoff/almada_lna_rc.toml, extracted layout with wiring resistance). The gain lies from 12.83 dB (ss_hot_rlow) to 14.25 dB (ff_cold), with 14.06 dB at tt. The noise figure is 4.00 dB at tt and 4.97 dB at ss_hot, and meets its row at every corner. S11 reads -9.25 dB at tt and misses the -8 dB row at ss_hot (-6.81 dB) and ss_cold (-7.77 dB). S11 and the rows that follow the search to code 31 at ss_hot_rlow are listed in signoff/pending with these figures. ``make test`` prints the nominal gain, S11, noise figure and tone gain of both extractions side by side at every corner.
+The rf bench reads as follows at the nominal run of each corner in the fresh-clone ``.ci/run`` on the macro drawing (signoff/almada_lna_rc.toml, extracted layout with wiring resistance). The gain lies from 13.09 dB (ss_hot) to 14.02 dB (ff_cold), with 13.83 dB at tt. The noise figure is 4.04 dB at tt and 5.017 dB at ss_hot, where it misses its row by 0.017 dB, against 4.964 dB on the folded drawing before the macro (doc/failures.rst, Input match and noise figure of the macro at ss_hot). S11 reads -8.98 dB at tt and misses the -8 dB row at ss_hot (-6.60 dB) and ss_cold (-7.50 dB). These rows and those that follow the search to code 31 at ss_hot_rlow are listed in signoff/pending with these figures. ``make test`` prints the nominal gain, S11, noise figure and tone gain of both extractions side by side at every corner.
 
 Use
 ---
 
-``make layout`` draws the core, runs ``signoff run signoff/lna_core.toml`` (checks, the core bench and the planted fault), extracts the core, prints the wiring resistance, and runs the rf bench on the extraction at tt. ``make test`` draws the core before its sign-off runs.
+``make layout`` draws the core and prints its current-density table, runs ``signoff run signoff/lna_core.toml`` (checks, the LEF view, the core bench and the planted fault), extracts the core, prints the wiring resistance and the wiring capacitance of RFIN, D1 and OUT, and runs the rf bench on the extraction at tt. ``make test`` draws the core before its sign-off runs.

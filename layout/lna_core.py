@@ -237,7 +237,7 @@ class Drawing:
         if sum(parts) != nf or min(parts) < 1 or spread < 0.3 + side - 1e-9:
             raise ValueError(f"cannot split {nf} fingers as {parts} with gaps of {spread:.3f}")
         top = y0 + w
-        columns, parity, widths, gates, joiners, fingers, mcons = [], [], [], [], [], [], []
+        columns, parity, widths, gates, joiners, fingers, mcons, metal1 = [], [], [], [], [], [], [], []
         left = x0
         for number, part in enumerate(parts):
             segment, islands = [], [left]
@@ -309,11 +309,12 @@ class Drawing:
                     count += self.cuts("mcon", contact - 0.085, y0, contact + 0.085, top, (0, 0.08))
             mcons.append(count)
             self.box("li", x - half, y0, x + half, top)
+            strip = max(half + 0.045, (metal or 0) / 2) if beside == 2 else half + 0.045
+            metal1.append(None if each in bare else 2 * strip)
             if each not in bare:
-                strip = max(half + 0.045, (metal or 0) / 2) if beside == 2 else half + 0.045
                 self.box("met1", x - strip, y0, x + strip, top)
         return {"columns": columns, "parity": parity, "widths": widths, "gates": gates, "left": x0, "right": right,
-                "fingers": fingers, "mcons": mcons, "nf": nf, "metal": metal or SD - 0.07,
+                "fingers": fingers, "mcons": mcons, "met1": metal1, "nf": nf,
                 "bottom": y0, "top": top, "strap_top": strap_top, "strap_bottom": strap_bottom,
                 "outer": (outer_left, outer_right), "joiners": joiners, "bare": bare}
 
@@ -337,16 +338,18 @@ class Drawing:
             met1 = 2 * half
         else:
             mcons = row["mcons"][index]
-            met1 = row["widths"][index] - 0.07
-            if row["fingers"][index] == 2:
-                met1 = max(row["metal"], met1)
+            met1 = row["met1"][index]
         if net:
-            place = f"{row['name']} column"
-            column = current * row["fingers"][index]
-            self.through(net, place, "mcon", mcons, column)
-            self.wire(net, place, ["met1"], met1, column)
-            self.through(net, place, "via", vias, column)
-            self.wire(net, place, ["met2"], 2 * half, column)
+            self.column(net, f"{row['name']} column", current * row["fingers"][index],
+                        {"mcon": mcons, "via": vias}, {"met1": met1, "met2": 2 * half})
+
+    def column(self, net, place, current, cuts, strips):
+        """Records a source or drain column: its cut fields by count and its strips by width,
+        each carrying the column's whole current."""
+        for cut, count in cuts.items():
+            self.through(net, place, cut, count, current)
+        for layer, width in strips.items():
+            self.wire(net, place, [layer], width, current)
 
     def resistor(self, x, y, width, length, implants=True):
         """A vertical res_high_po strip with its lower left poly corner at (x, y).
@@ -465,7 +468,6 @@ M1_STRAP = 0.6   # M1's outer gate straps
 M1_MIDDLE = BAR + 0.02   # the strap over the gate bar that M1's two rows share
 M1_SIDE = 1.0    # M1's strap joiners, one of them at the rows' centre
 NECK = 0.8       # RFIN from the frame's centre down to RFB
-FOOT = 2.0       # RFIN from RFB's upper head down to its pin
 D1 = 1.2         # band of M1's drains and M4's sources
 D1_LINK = 2.0    # met4 joining the two D1 bands, wide enough for its via3 fields
 OUT_BAND = 1.5   # band of M4's drains
@@ -672,7 +674,7 @@ def draw(sizes):
 
     # gain stage: M1 folded into two rows that share their middle gate bar, each row's drains
     # going outwards to a D1 band with half of M4 beyond it, OUT bands above and below the
-    # ring, and RFB under the ring beside RFIN's way down from the gate frame to its pin
+    # ring, and RFB under the ring's centre, where the gate frame's feed comes down to it
     m1_kind, m1_width, m1_length, m1_fingers = sizes["M1"]
     m4_kind, m4_width, m4_length, m4_fingers = sizes["M4"]
     if m1_fingers % 2:
@@ -745,11 +747,8 @@ def draw(sizes):
             vias = d.cuts("via", x - half, m1["bottom"], x + half, m1["top"], (0.055, 0.1))
             d.box("met2", x - half, m1["bottom"], x + half, m1["top"])
             vias2 = d.cuts("via2", x - half, m1["bottom"], x + half, m1["top"], (0.05, 0.085))
-            d.through("VSS", "M1 column", "mcon", m1["mcons"][i], column)
-            d.wire("VSS", "M1 column", ["met1"], m1["widths"][i] - 0.07, column)
-            d.through("VSS", "M1 column", "via", vias, column)
-            d.wire("VSS", "M1 column", ["met2"], 2 * half, column)
-            d.through("VSS", "M1 column", "via2", vias2, column)
+            d.column("VSS", "M1 column", column, {"mcon": m1["mcons"][i], "via": vias, "via2": vias2},
+                     {"met1": m1["met1"][i], "met2": 2 * half})
             sources.append((x, column))
     trunk = (gain_right + 1.3, gain_right + 1.3 + TRUNK)
     plate = (m1b["left"] - 0.2, m1b["bottom"] - 0.1, trunk[1], m1a["top"] + 0.065)
@@ -827,13 +826,13 @@ def draw(sizes):
     high_cuts = d.stack("met3", "met4", d1_link[0], d1_high[0], d1_link[1], d1_high[1])
     d.box("met4", d1_link[0], d1_low[0], d1_link[1], d1_high[1])
     into_low = column_currents(m4b, 0, CURRENT_MA["M4"]) + column_currents(m1b, 1, CURRENT_MA["M1"], -1)
-    link = -sum(current for _, current in into_low)
-    band_density(d, "D1", "lower D1 band", *d1_low, into_low + [(d1_link[0], link)], gap)
+    link_current = -sum(current for _, current in into_low)
+    band_density(d, "D1", "lower D1 band", *d1_low, into_low + [(d1_link[0], link_current)], gap)
     band_density(d, "D1", "upper D1 band", *d1_high,
                  column_currents(m4a, 0, CURRENT_MA["M4"]) + column_currents(mp, 1, CURRENT_MA["MP"])
-                 + column_currents(m1a, 1, CURRENT_MA["M1"], -1) + [(d1_link[0], -link)])
-    d.wire("D1", "link", ["met4"], D1_LINK, link)
-    d.through("D1", "link", "via3", min(low_cuts["via3"], high_cuts["via3"]), link)
+                 + column_currents(m1a, 1, CURRENT_MA["M1"], -1) + [(d1_link[0], -link_current)])
+    d.wire("D1", "link", ["met4"], D1_LINK, link_current)
+    d.through("D1", "link", "via3", min(low_cuts["via3"], high_cuts["via3"]), link_current)
 
     # MP sources to a met2 bar over the n-well ring's top side, then up on met3
     mp_bar = (mp_ring[3] - RING - 0.3, mp_ring[3] + 0.36)
@@ -875,20 +874,20 @@ def draw(sizes):
     out_riser = (rl[-1][0][2] + 0.5, rl[-1][0][2] + 2.5)
     d.stack("met3", "met4", out_riser[0], out_high[0], out_riser[1], out_high[1])
     into_low = column_currents(m4b, 1, CURRENT_MA["M4"], -1)
-    link = -sum(current for _, current in into_low)
-    lateral(d, "OUT", "lower OUT band", ["met2", "met3", "met4"], OUT_BAND, into_low + [(out_left, link)])
+    link_current = -sum(current for _, current in into_low)
+    lateral(d, "OUT", "lower OUT band", ["met2", "met3", "met4"], OUT_BAND, into_low + [(out_left, link_current)])
     d.wire("OUT", "lower OUT band where its met4 ends", ["met2", "met3"], OUT_BAND,
-           link + sum(current for x, current in into_low if x < low_end))
+           link_current + sum(current for x, current in into_low if x < low_end))
     d.wire("OUT", "lower OUT band over the RFIN crossing", ["met3"], OUT_BAND,
-           link + sum(current for x, current in into_low if x < gap[0]))
-    upper = heads + column_currents(m4a, 1, CURRENT_MA["M4"], -1) + [(out_left, -link)]
+           link_current + sum(current for x, current in into_low if x < gap[0]))
+    upper = heads + column_currents(m4a, 1, CURRENT_MA["M4"], -1) + [(out_left, -link_current)]
     left_of_rl = [item for item in upper if item[0] < rl[0][0][0]]
     d.wire("OUT", "upper OUT band left of RL", ["met2", "met3", "met4"], OUT_BAND,
            sum(current for _, current in left_of_rl))
     d.wire("OUT", "upper OUT band right of RL", ["met2", "met3"], OUT_BAND,
            sum(current for x, current in upper if x > rl[-1][0][2]))
-    d.wire("OUT", "link", ["met4"], OUT_LINK, link)
-    d.through("OUT", "link", "via3", min(low_cuts["via3"], high_cuts["via3"]), link)
+    d.wire("OUT", "link", ["met4"], OUT_LINK, link_current)
+    d.through("OUT", "link", "via3", min(low_cuts["via3"], high_cuts["via3"]), link_current)
 
     # VCAS: the two halves' frames joined on met2 at the left, and out under the OUT link to
     # the left edge, where both halves are nearest

@@ -91,6 +91,9 @@ test: check-kit tools-test $(CORE_GDS)
 	echo "nominal figures on the capacitance-only extraction (first) and with wiring resistance (second)"; \
 	python3 tools/extraction_difference.py build/signoff/almada_lna/spec/values.csv \
 	  build/signoff/almada_lna_rc/spec/values.csv --rows gain,s11,nf,function || exit 1; \
+	echo "held code and calibrated gain of each seed at ss_hot_rlow against typical, capacitance-only extraction"; \
+	python3 tools/seed_table.py build/signoff/almada_lna/spec/values.csv --corner ss_hot_rlow \
+	  --code code_rlow --gain gain_cal_rlow --typical gain_cal_typ || exit 1; \
 	cat build/almada_lna.log build/almada_lna_rc.log; \
 	[ $$capacitance -eq 0 ] && [ $$resistance -eq 0 ]
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), the findings of the review of the first circuit and of its fixes (25 to 39), those of the review of the drawn core and of the plan's changes for it (40 to 55), and those of the review of the core on the extraction with wiring resistance (56 to 68). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
+The table keeps the faults found by reviewing the plan before design, the cases of a second reading of the plan (22 to 24), the findings of the review of the first circuit and of its fixes (25 to 39), those of the review of the drawn core and of the plan's changes for it (40 to 55), those of the review of the core on the extraction with wiring resistance (56 to 68), and a fault found by a mismatch run (69). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A name in parentheses is a key of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +352,8 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - The diodes of finding 50 hold 0.55 pF at RFIN, which the noise-figure row cannot carry.
      - Open (lna_esd, input_network).
      - pending (lna_esd, input_network)
+   * - 69
+     - moderate
+     - At ss_hot_rlow most seeds searched to code 31, past the stage's gain peak, and two settled 1.84 and 1.95 dB under typical with wiring resistance.
+     - Bleed mirror kept in saturation, replica bleeds switched at their gates.
+     - rows gain_cal_rlow and code_rlow, twelve seeds

@@ -31,9 +31,11 @@ XM2C VG2B VG2B MID MID sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=1
 XM1C MID MID VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two fingers of M1
 
 * bleed reference, IDAC folded into a copy of the bleed device at 1/48
+* The mirror is wide because VBP falls to about 0.18 V at code 31 at ss and 85 C, and XMNL must stay
+* in saturation there for the bleed to follow IDAC.
 XMPX NX NDAC VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=253.92 ps=253.92 $ equal to XMPD
-XMNX NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode at IDAC
-XMNL VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to XMNX
+XMNX NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96 $ mirror diode at IDAC
+XMNL VBP NX VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96 $ equal to XMNX
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 48th of the bleed source
 
 * fixed 20 uA PMOS reference from IREF

@@ -4,18 +4,22 @@
 * replica A, lna_gain at eighth width and current with a load of 8 RL
 XM1A DA GA VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=11.6 as=11.6 pd=89.28 ps=89.28 $ eighth of M1, same finger
 XM4A VA VCAS DA VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=4.35 pd=33.48 ps=33.48 $ eighth of M4, same finger
-XMPA PA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.4 nf=3 ad=6.96 as=6.96 pd=25.74 ps=25.74 $ eighth of the bleed source, same finger
-XMEA DA SENB PA VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cuts the bleed when off, 20 mV drop
+XMPA DA BG VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.4 nf=3 ad=6.96 as=6.96 pd=25.74 ps=25.74 $ eighth of the bleed source, same finger
 XRLA1 VDD LA VSS sky130_fd_pr__res_high_po_5p73 l=4.4 $ two RL strips in series, 8 RL
 XRLA2 LA VA VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 
 * replica B
 XM1B DB GB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=32 ad=11.6 as=11.6 pd=89.28 ps=89.28 $ eighth of M1, same finger
 XM4B VB VCAS DB VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=12 ad=4.35 as=4.35 pd=33.48 ps=33.48 $ eighth of M4, same finger
-XMPB PB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.4 nf=3 ad=6.96 as=6.96 pd=25.74 ps=25.74 $ eighth of the bleed source, same finger
-XMEB DB SENB PB VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cuts the bleed when off, 20 mV drop
+XMPB DB BG VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.4 nf=3 ad=6.96 as=6.96 pd=25.74 ps=25.74 $ eighth of the bleed source, same finger
 XRLB1 VDD LB VSS sky130_fd_pr__res_high_po_5p73 l=4.4 $ two RL strips in series, 8 RL
 XRLB2 LB VB VSS sky130_fd_pr__res_high_po_5p73 l=4.4
+
+* replica bleeds switched at their gates, on VBP while sensing and at VDD when off
+* No switch is placed in series with the bleeds, because at ss and 85 C its source would sit near
+* 1.3 V and starve them, and the replicas' loads would carry the difference.
+XNBG VBP SEN BG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPBG BG SEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate hold capacitors, 1 pF against frozen noise
 XCGA GA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF

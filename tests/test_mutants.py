@@ -73,6 +73,14 @@ CATCHERS = {
         ["test_model_bench.py::test_margin_sign",
          "test_model_bench.py::test_margin_crosses_zero_between_codes_11_and_12"],
         ["test_model_bench.py::test_known_figures"]),
+    "seed_table_sign_swapped": (
+        ["test_seed_table.py::test_each_seed_against_the_typical_gain",
+         "test_seed_table.py::test_other_corner_alone"],
+        ["test_seed_table.py::test_bad_input_fails"]),
+    "seed_table_any_corner": (
+        ["test_seed_table.py::test_each_seed_against_the_typical_gain",
+         "test_seed_table.py::test_other_corner_alone"],
+        ["test_seed_table.py::test_bad_input_fails"]),
     "logic_first_figure": (
         ["test_logic_bench.py::test_several_figure_lines_fail"],
         ["test_logic_bench.py::test_one_figure_line"]),

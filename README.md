@@ -76,7 +76,7 @@ lna_core is drawn as a macro with pins and a LEF view, M1 as 256 fingers of 2.5 
 
 ## Sign-off
 
-`signoff` is the sign-off tool of this project and must be installed to check it. Only a last line of SIGNOFF PASS means signed off. `make test` runs three configurations. signoff/lna_core.toml checks the drawn core alone (DRC, LVS, its LEF view, extraction and its core bench, which biases it through lna_dac's schematic) and ends with SIGNOFF PASS. signoff/almada_lna.toml runs every bench at each corner of the locked limits, with the mismatch seeds, on the core extracted with capacitance only. signoff/almada_lna_rc.toml runs every bench at the nominal run of each corner on the core extracted with wiring resistance, and the rf rows (gain, S11 and noise figure) are judged there. The two run side by side, and `make test` prints their nominal gain, S11, noise figure and tone gain at every corner before their reports. Both end with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure, and what is not built yet.
+`signoff` is the sign-off tool of this project and must be installed to check it. Only a last line of SIGNOFF PASS means signed off. `make test` runs three configurations. signoff/lna_core.toml checks the drawn core alone (DRC, LVS, its LEF view, extraction and its core bench, which biases it through lna_dac's schematic) and ends with SIGNOFF PASS. signoff/almada_lna.toml runs every bench at each corner of the locked limits, with the mismatch seeds, on the core extracted with capacitance only. signoff/almada_lna_rc.toml runs every bench at the nominal run of each corner on the core extracted with wiring resistance, and the rf rows (gain, S11 and noise figure) are judged there. The two run side by side, and `make test` prints their nominal gain, S11, noise figure and tone gain at every corner, and the held code and calibrated gain of each of the twelve seeds at ss_hot_rlow against typical, before their reports. Both end with SIGNOFF OPEN, because signoff/pending lists what is not met, each item with its reason and best figure, and what is not built yet.
 
 ## Use
 
@@ -141,7 +141,7 @@ The code is held while the chip's temperature changes. A code found at one end o
 | tb/ | the self-checking lna_cal bench (Verilator) and the reset test (Icarus) |
 | flow/ | the OpenROAD flow settings and constraints of lna_cal |
 | benches/ | the ngspice decks and command benches that signoff runs, the shared board source, DC block, mixer load and package (board.spice), and the crossings and datasheet configurations |
-| tools/ | the S-parameter, noise-figure and IIP3 calculations, the tables of figures by corner and of results, and the difference between the two extractions, with tests in tests/ |
+| tools/ | the S-parameter, noise-figure and IIP3 calculations, the tables of figures by corner, of results and of the seeds at one corner, and the difference between the two extractions, with tests in tests/ |
 | signoff/ | the locked limits, the sign-off configuration on the capacitance-only extraction, the configuration on the extraction with wiring resistance, the core's analog configuration and the pending list |
 | layout/ | the drawing script of lna_core, its picture script and the wiring-resistance reader |
 | doc/ | the datasheet, its hand prediction (hand.py, a command bench of benches/datasheet.toml) and the script of its pictures, the design review table, the design failure notes, the crossing runs, the logic flow and the core layout |

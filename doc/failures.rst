@@ -251,6 +251,6 @@ At ss_hot_rlow the search ran to code 31 on many mismatch seeds, and there the s
 * The bleed's reference mirror, two nfet_01v8 of 4/1 um, left saturation as VBP fell with the code (0.28 V at code 31 against a saturation voltage of 0.46 V), so the bleed stopped following IDAC (4.2 mA at code 31 against 5.5 mA once the mirror was saturated). The load carried the difference, OUT fell to 0.72 V, and M4 kept 0.24 V against its 0.22 V saturation voltage.
 * Each replica's bleed passed a PMOS switch whose source sat near 1.28 V, so the replica's bleed source was in triode and 14% short of an eighth of the stage's. The replica whose gate steps up sits about 0.1 V below the stage's output at STEP, and its cascode left saturation first.
 
-The mirror is now 48/1 um in twelve fingers, and the replicas' bleeds are switched at their gates, with no device in series. Each change alone was run in the same sweep: the mirror alone gave a margin of at most 3.1 mV and -4.3 mV at code 31, the gate switch alone at most 3.1 mV and -4.6 mV at code 31. Together the margin is 3.8 mV at code 24, 8.7 mV at code 28 and 7.5 mV at code 31. The same twelve seeds now end at codes 20 to 28 with wiring resistance, at 13.10 to 13.66 dB against 13.72 dB at tt (the same ``signoff sim`` command, and the startup bench at tt).
+The mirror is now 48/1 um in twelve fingers, and the replicas' bleeds are switched at their gates, with no device in series. Each change alone was run in the same sweep: the mirror alone gave a margin of at most 3.1 mV and -4.3 mV at code 31, the gate switch alone at most 3.1 mV and -4.6 mV at code 31. Together the margin is 3.8 mV at code 24, 8.7 mV at code 28 and 7.5 mV at code 31. The same twelve seeds now end at codes 20 to 28 with wiring resistance, at 13.10 to 13.66 dB against 13.72 dB at tt (the same ``signoff sim`` command, and the startup bench at tt). In the fresh-clone ``.ci/run`` they end at codes 20 to 28 on the capacitance-only extraction too, at 13.93 to 14.57 dB against 14.47 dB at tt, 0.545 dB at most under it (the rows gain_cal_rlow and code_rlow).
 
 The bleed now follows IDAC at ss_hot too, where the narrow mirror had already left saturation at the held code, and the bleed's noise adds to M1's. At ss_hot on the extraction with wiring resistance the noise figure reads 5.033 dB against 5.017 dB and S11 -6.57 dB against -6.60 dB (``signoff sim signoff/almada_lna_rc.toml rf --corner ss_hot --samples 0`` on both trees). Two other changes were tried in the sweep and not kept. A cascode bias of its own, a copy of one M4 finger at its density above a resistor, lowered D1 to about 0.37 V and made the margin rise with the code, but it stayed below zero at every code, because M1's current at a given code fell by about 5% with its drain voltage. A bleed of 64 IDAC read margins of up to 11.8 mV, but it raised the bleed at the held code at ss_hot by 43%, and its noise figure was not run.

@@ -249,7 +249,7 @@ D1 gained 3 fF from its wider met4 link and MP's longer drain columns, and OUT g
 
 RFIN's wiring capacitance and the slower output node turn the input capacitive. On the single row at ss_hot, on the extraction with wiring resistance, the input read 37 - j47 ohm at 2.37 GHz and S11 -5.7 dB, where the schematic reads -11.5 dB. Removing RFIN's wiring capacitors alone from that netlist gave -8.0 dB, and removing OUT's and D1's alone gave -8.1 dB. doc/failures.rst (Input match lost on the extraction with wiring resistance) records the attempts, of which the folded drawing is the first.
 
-The rf bench reads as follows at the nominal run of each corner in the fresh-clone ``.ci/run`` on the macro drawing (signoff/almada_lna_rc.toml, extracted layout with wiring resistance). The gain lies from 13.09 dB (ss_hot) to 14.02 dB (ff_cold), with 13.83 dB at tt. The noise figure is 4.04 dB at tt and 5.017 dB at ss_hot, where it misses its row by 0.017 dB, against 4.964 dB on the folded drawing before the macro (doc/failures.rst, Input match and noise figure of the macro at ss_hot). S11 reads -8.98 dB at tt and misses the -8 dB row at ss_hot (-6.60 dB) and ss_cold (-7.50 dB). These rows and those that follow the search to code 31 at ss_hot_rlow are listed in signoff/pending with these figures. ``make test`` prints the nominal gain, S11, noise figure and tone gain of both extractions side by side at every corner.
+The rf bench reads as follows at the nominal run of each corner in the fresh-clone ``.ci/run`` with the bleed mirror and the replicas' bleeds of doc/failures.rst (Calibrated gain at the top of the DAC at ss_hot_rlow), on the macro drawing (signoff/almada_lna_rc.toml, extracted layout with wiring resistance). The gain lies from 13.07 dB (ss_hot) to 14.01 dB (ff_cold), with 13.83 dB at tt. The noise figure is 4.05 dB at tt and 5.033 dB at ss_hot, where it misses its row by 0.033 dB, against 4.964 dB on the folded drawing before the macro (doc/failures.rst, Input match and noise figure of the macro at ss_hot), of which 0.016 dB comes from the bleed, which now follows IDAC at every code. S11 reads -8.96 dB at tt and misses the -8 dB row at ss_hot (-6.57 dB) and ss_cold (-7.44 dB). These rows are listed in signoff/pending with these figures. ``make test`` prints the nominal gain, S11, noise figure and tone gain of both extractions side by side at every corner.
 
 Use
 ---

@@ -24,55 +24,57 @@ almada_lna is an inductorless low-noise amplifier for the 2.4 GHz ISM band on SK
 
 The table gives each row of the specification and of the two sign-off configurations at tt and at its worst corner or mismatch seed, with the run that holds the worst figure. On an extraction, lna_core is extracted by Magic, with wiring resistance (signoff/almada_lna_rc.toml, the nominal run of each corner) or with capacitance only (signoff/almada_lna.toml, with the mismatch seeds), and every other block is simulated on its schematic. A model row comes from the real-number model. Met says whether the worst figure meets the limit, and a stretch row gates nothing.
 
-The table was written by `python3 tools/results_table.py` from the two runs of the fresh-clone `.ci/run` on the macro drawing of lna_core (51 minutes on 8 cores, exit 0), whose build/signoff/almada_lna/spec/values.csv and build/signoff/almada_lna_rc/spec/values.csv it read. After `make test`, the same command with no arguments writes the table of that run from build/signoff/.
+The table was written by `python3 tools/results_table.py` from the two runs of the fresh-clone `.ci/run` with the bleed mirror and the replicas' bleeds of doc/failures.rst (Calibrated gain at the top of the DAC at ss_hot_rlow), 45 minutes on 8 cores with exit 0, whose build/signoff/almada_lna/spec/values.csv and build/signoff/almada_lna_rc/spec/values.csv it read. After `make test`, the same command with no arguments writes the table of that run from build/signoff/. The goal cal_gain_fall_rlow_db, typical less the lowest of gain_cal_rlow's twelve seeds, read 0.545 dB there against 1.5 dB.
 
 | Figure | tt | Worst | Where | Limit | Bench | Netlist | Met |
 |---|---|---|---|---|---|---|---|
-| gain | 13.831 dB | 13.088 dB | ss_hot | at least 10 dB | rf | extraction with resistance | yes |
-| gain_cal_typ | 14.4353 dB | 14.4353 dB |  | none, printed, stretch | startup | extraction with capacitance | no limit |
-| gain_cal_top | 14.3596 to 14.6143 dB | 14.9708 dB | ff_cold seed 4 | at most 100 dB, stretch | startup | extraction with capacitance | yes |
-| gain_cal_bottom | 13.7036 dB | 12.9205 dB | ss_hot | at least -100 dB, stretch | startup | extraction with resistance | yes |
-| gain_uncal_top | 15.5226 dB | 17.3915 dB | ff_cold | at most 100 dB, stretch | uncal | extraction with capacitance | yes |
-| gain_uncal_bottom | 14.7436 dB | 12.3448 dB | ss_hot_rlow | at least -100 dB, stretch | uncal | extraction with resistance | yes |
-| s11 | -8.97735 dB | -6.59879 dB | ss_hot | at most -8 dB | rf | extraction with resistance | no |
-| nf | 4.04049 dB | 5.01739 dB | ss_hot | at most 5 dB | rf | extraction with resistance | no |
-| k | 12.6156 | 11.2918 | ss_cold | at least 1 | rf | extraction with capacitance | yes |
-| delta | 0.536767 | 0.580923 | ss_hot | at most 1 | rf | extraction with capacitance | yes |
-| cal_time | 1501.11 ns | 1501.11 ns | tt | at most 2000 ns | startup | extraction with capacitance | yes |
-| power | 23.90869 to 23.9087 mW | 23.9087 mW | tt | at most 24 mW | startup | extraction with capacitance | yes |
-| iip3 | -3.1986 dBm | -3.1986 dBm | tt | at least -8 dBm, stretch | iip3 | extraction with resistance | yes |
-| nf_typ | 4.04049 dB | 4.04049 dB | tt | at most 4 dB, stretch | rf | extraction with resistance | no |
-| function_typ | 13.7036 dB | 13.7036 dB | tt | at least 10 dB | startup | extraction with resistance | yes |
-| function | 13.7036 dB | 12.9205 dB | ss_hot | at least 10 dB | startup | extraction with resistance | yes |
-| quiet | 0.0402725 mV | 0.0915449 mV | ss_hot | at most 10 mV | startup | extraction with resistance | yes |
+| gain | 13.828 dB | 13.073 dB | ss_hot | at least 10 dB | rf | extraction with resistance | yes |
+| gain_cal_typ | 14.4717 dB | 14.4717 dB |  | none, printed, stretch | startup | extraction with capacitance | no limit |
+| gain_cal_top | 14.0616 to 14.6354 dB | 14.9906 dB | ff_cold seed 4 | at most 100 dB, stretch | startup | extraction with capacitance | yes |
+| gain_cal_bottom | 13.721 dB | 12.903 dB | ss_hot | at least -100 dB, stretch | startup | extraction with resistance | yes |
+| gain_uncal_top | 15.5296 dB | 17.3998 dB | ff_cold | at most 100 dB, stretch | uncal | extraction with capacitance | yes |
+| gain_uncal_bottom | 14.7512 dB | 12.342 dB | ss_hot_rlow | at least -100 dB, stretch | uncal | extraction with resistance | yes |
+| s11 | -8.95686 dB | -6.57253 dB | ss_hot | at most -8 dB | rf | extraction with resistance | no |
+| nf | 4.0477 dB | 5.03288 dB | ss_hot | at most 5 dB | rf | extraction with resistance | no |
+| k | 12.6666 | 11.5175 | ss_cold | at least 1 | rf | extraction with capacitance | yes |
+| delta | 0.536559 | 0.580654 | ss_hot | at most 1 | rf | extraction with capacitance | yes |
+| cal_time | 1501.11 ns | 1501.12 ns | ff_cold | at most 2000 ns | startup | extraction with capacitance | yes |
+| power | 23.9655 to 23.96554 mW | 23.96554 mW | tt | at most 24 mW | startup | extraction with capacitance | yes |
+| iip3 | -3.30887 dBm | -3.30887 dBm | tt | at least -8 dBm, stretch | iip3 | extraction with resistance | yes |
+| nf_typ | 4.0477 dB | 4.0477 dB | tt | at most 4 dB, stretch | rf | extraction with resistance | no |
+| function_typ | 13.721 dB | 13.721 dB | tt | at least 10 dB | startup | extraction with resistance | yes |
+| function | 13.721 dB | 12.903 dB | ss_hot | at least 10 dB | startup | extraction with resistance | yes |
+| quiet | 0.0442461 mV | 0.105645 mV | ss_hot | at most 10 mV | startup | extraction with resistance | yes |
 | model_agree | 0.0 dB | 0.0 dB | tt | at most 0.5 dB | model | model | yes |
 | logic_bench | 0.0 | 0.0 | tt | at most 0 | logic | model | yes |
 | logic_reset | 0.0 | 0.0 | tt | at most 0 | logic | model | yes |
 | setup_slack | 7.501 ns | 7.501 ns | tt | at least 0 ns | flow | routed logic | yes |
 | hold_slack | 0.21 ns | 0.21 ns | tt | at least 0 ns | flow | routed logic | yes |
 | route_clean | 0.0 | 0.0 | tt | at most 0 | flow | routed logic | yes |
-| decision_changes | 1.0 | 2.0 | ss_hot | exactly 1 | model | extraction with capacitance | no |
-| gain_warmed | 13.271 dB | 13.088 dB | ss_hot | at least 10 dB | warmed | extraction with resistance | yes |
-| nf_warmed | 4.81595 dB | 5.01739 dB | ss_hot | at most 5 dB | warmed | extraction with resistance | no |
-| gain_cooled | 14.107 dB | 13.251 dB | ss_hot | at least 10 dB | cooled | extraction with resistance | yes |
-| nf_cooled | 3.22934 dB | 3.54917 dB | ss_hot | at most 5 dB | cooled | extraction with resistance | yes |
-| package_k | 14.5321 | 13.2424 | ss_hot_rlow | at least 1 | package | extraction with capacitance | yes |
-| package_delta | 0.559945 | 0.603692 | ss_hot | at most 1 | package | extraction with capacitance | yes |
-| package_gain | 0.4831 dB | 0.5241 dB | ss_hot_rlow | at most 0.5 dB | package | extraction with resistance | no |
-| package_s11 | -9.6837 dB | -7.07402 dB | ss_hot | at most -8 dB, stretch | package | extraction with resistance | no |
-| package_nf | 3.90254 dB | 4.85261 dB | ss_hot | at most 5 dB, stretch | package | extraction with resistance | yes |
+| decision_changes | 1.0 | 1.0 | tt | exactly 1 | model | extraction with capacitance | yes |
+| gain_warmed | 13.268 dB | 13.073 dB | ss_hot | at least 10 dB | warmed | extraction with resistance | yes |
+| nf_warmed | 4.82392 dB | 5.03288 dB | ss_hot | at most 5 dB | warmed | extraction with resistance | no |
+| gain_cooled | 14.102 dB | 13.211 dB | ss_hot | at least 10 dB | cooled | extraction with resistance | yes |
+| nf_cooled | 3.23654 dB | 3.56902 dB | ss_hot | at most 5 dB | cooled | extraction with resistance | yes |
+| package_k | 14.7509 | 13.6069 | ff_cold | at least 1 | package | extraction with capacitance | yes |
+| package_delta | 0.559873 | 0.603645 | ss_hot | at most 1 | package | extraction with capacitance | yes |
+| package_gain | 0.4837 dB | 0.5091 dB | ff_cold | at most 0.5 dB | package | extraction with resistance | no |
+| package_s11 | -9.66309 dB | -7.04727 dB | ss_hot | at most -8 dB, stretch | package | extraction with resistance | no |
+| package_nf | 3.90887 dB | 4.86657 dB | ss_hot | at most 5 dB, stretch | package | extraction with resistance | yes |
 | comp_decisions | 0.0 | 0.0 | tt | at most 0 | comp | extraction with capacitance | yes |
-| gain_seeds | 14.477 to 14.738 dB | 13.724 dB | ss_hot seed 6 | at least 10 dB | rf | extraction with capacitance | yes |
-| s11_seeds | -10.399 to -9.87907 dB | -7.53374 dB | ss_hot seed 6 | at most -8 dB | rf | extraction with capacitance | no |
-| nf_seeds | 3.48129 to 3.58389 dB | 4.52681 dB | ss_hot seed 6 | at most 5 dB | rf | extraction with capacitance | yes |
-| settled_code | 10.0 to 13.0 | 31.0 | ss_hot_rlow seed 1 | 1 to 30 | startup | extraction with capacitance | no |
-| stack_headroom | 197.8 mV | 6.5 mV | ss_hot_rlow | at least 150 mV | rf | extraction with capacitance | no |
+| gain_seeds | 14.167 to 14.748 dB | 13.713 dB | ss_hot seed 6 | at least 10 dB | rf | extraction with capacitance | yes |
+| s11_seeds | -10.3722 to -9.64499 dB | -7.50077 dB | ss_hot seed 6 | at most -8 dB | rf | extraction with capacitance | no |
+| nf_seeds | 3.48944 to 3.6617 dB | 4.5402 dB | ss_hot seed 6 | at most 5 dB | rf | extraction with capacitance | yes |
+| settled_code | 9.0 to 13.0 | 28.0 | ss_hot_rlow seed 1 | 1 to 30 | startup | extraction with capacitance | yes |
+| gain_cal_rlow |  | 13.9272 dB | ss_hot_rlow seed 10 | at least -100 dB, stretch | startup | extraction with capacitance | yes |
+| code_rlow |  | 20.0 to 28.0 |  | none, printed, stretch | startup | extraction with capacitance | no limit |
+| stack_headroom | 197.8 mV | 28.6 mV | ss_cold | at least 150 mV | rf | extraction with capacitance | no |
 | buffer_sink_margin | 318.7 mV | 228.2 mV | ss_hot_rlow | at least 100 mV | rf | extraction with resistance | yes |
 | buffer_feed_margin | 322.7 mV | 122.6 mV | ss_cold | at least 100 mV | rf | extraction with capacitance | yes |
-| supply_step | 0.1459 dB | 0.3202 dB | ss_cold | at most 0.3 dB | rf | extraction with capacitance | no |
-| kick | 60.5646 mV | 55.6017 mV | ss_cold | at least 50 mV | startup | extraction with resistance | yes |
+| supply_step | 0.1465 dB | 0.3327 dB | ss_cold | at most 0.3 dB | rf | extraction with capacitance | no |
+| kick | 60.266 mV | 54.9351 mV | ss_cold | at least 50 mV | startup | extraction with resistance | yes |
 
-lna_core is drawn as a macro with pins and a LEF view, M1 as 256 fingers of 2.5 um in two rows with 0.199 ohm of source wiring (doc/layout.rst). On the extraction with wiring resistance the noise figure misses its row at ss_hot by 0.017 dB, which the folded drawing before the macro met with 4.96 dB, because the macro's VDD strap, its bias pins at the cell's edge and its guard ring's single joint each cost a little there (doc/failures.rst, Input match and noise figure of the macro at ss_hot). S11 misses its row at ss_hot and ss_cold (-7.50 dB), because the input device and its wiring load RFIN with more capacitance than the loop's real part can match. signoff/pending lists every row that is not met with its reason and figure, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
+lna_core is drawn as a macro with pins and a LEF view, M1 as 256 fingers of 2.5 um in two rows with 0.199 ohm of source wiring (doc/layout.rst). On the extraction with wiring resistance the noise figure misses its row at ss_hot by 0.033 dB, which the folded drawing before the macro met with 4.96 dB, because the macro's VDD strap, its bias pins at the cell's edge and its guard ring's single joint each cost a little there (doc/failures.rst, Input match and noise figure of the macro at ss_hot), and the bleed, which follows IDAC at every code, costs 0.016 dB (doc/failures.rst, Calibrated gain at the top of the DAC at ss_hot_rlow). S11 misses its row at ss_hot and ss_cold (-7.44 dB), because the input device and its wiring load RFIN with more capacitance than the loop's real part can match. signoff/pending lists every row that is not met with its reason and figure, and doc/failures.rst the attempts made. doc/datasheet.rst still gives the figures of the earlier core of 128 fingers of 5 um, from the runs it names, and has not been rerun on the present drawing.
 
 ## Sign-off
 
@@ -129,7 +131,7 @@ The IP operates from -40 to 85 C.
 
 After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
 
-The code is held while the chip's temperature changes. A code found at one end of the temperature range and held at the other keeps the gain rows in either direction and the noise-figure rows wherever the corner itself meets them (gain_warmed, nf_warmed, gain_cooled and nf_cooled in Results). At ss_hot the code found at -40 C is the one found at 85 C, so nf_warmed misses there by exactly the 0.017 dB of the nf row. ENA therefore need not be cycled after a temperature change inside the range. Changes between inner temperatures are smaller and have not been simulated.
+The code is held while the chip's temperature changes. A code found at one end of the temperature range and held at the other keeps the gain rows in either direction and the noise-figure rows wherever the corner itself meets them (gain_warmed, nf_warmed, gain_cooled and nf_cooled in Results). At ss_hot the code found at -40 C is the one found at 85 C, so nf_warmed misses there by exactly the 0.033 dB of the nf row. ENA therefore need not be cycled after a temperature change inside the range. Changes between inner temperatures are smaller and have not been simulated.
 
 ## Files
 

@@ -71,7 +71,7 @@ Pins
      - reference current into the IP
    * - ENA
      - input
-     - enable, asynchronous. Low is power-down, and a rising edge starts a calibration.
+     - enable, asynchronous. Low is power-down, and a rising edge starts a calibration. ENA must rise only after VDD has settled inside 1.71 to 1.89 V with CLK running, and a calibration that starts during the supply ramp fails.
    * - CLK
      - input
      - calibration clock
@@ -108,14 +108,14 @@ Operating conditions
    * - Package
      - at most 1 nH and 0.1 ohm on VDD, at most 0.25 nH on VSS (four bonds or down-bonds in parallel), pads of at most 200 fF
    * - Temperature window of the held code
-     - the whole range in either direction, so ENA need not be cycled after a temperature change
+     - the whole range in either direction at the supply at which the code was found, so ENA need not be cycled after a temperature change. ENA must be cycled after the supply has moved by more than 40 mV, the step of the supply-step row, because a code held across the supply range fails the noise-figure and gain-spread rows.
 
-The package row is a requirement on the integrator. The IP's own damped decoupling (lna_decap) keeps the amplifier stable behind that package, and the gain changes by at most 0.38 dB against ideal supplies (the package bench, extracted core).
+The package row is a requirement on the integrator. The IP's own damped decoupling (lna_decap) keeps the amplifier stable behind that package, and the gain changes by up to 0.509 dB against ideal supplies, at ff_cold, over the 0.5 dB of the package-gain row, which signoff/pending lists (package_gain in the README's Results, the package bench in the fresh-clone ``.ci/run`` with the saturated bleed mirror, extracted layout with wiring resistance).
 
 Performance
 -----------
 
-Note that this datasheet gives the figures of the earlier drawn core, M1 of 128 fingers of 5 um, from the runs that it names. The present core, M1 of 256 fingers of 2.5 um, has not been rerun through the datasheet's benches. Its sign-off figures are in the README (Results) and doc/layout.rst.
+Note that this datasheet gives the figures of the earlier drawn core, M1 of 128 fingers of 5 um, from the runs that it names. The present core, M1 of 256 fingers of 2.5 um, has not been rerun through the datasheet's benches. Its sign-off figures are in the README (Results) and doc/layout.rst. In the table the one exception is the peak supply power while calibrating, which is the present core's: 34.4 mW at tt on the extraction with wiring resistance and 33.4 to 36.3 mW on the six seeds at tt on the capacitance-only extraction, from the startup bench in the fresh-clone ``.ci/run`` with the saturated bleed mirror.
 
 The figures in the table come from ``signoff sim signoff/almada_lna.toml`` runs of the benches named, which are the benches that ``signoff run`` judges: startup, rf, comp, package, uncal, iip3, warmed and cooled at the five corners with ``--samples 0``, and startup and rf with ``--samples 6``. They simulate lna_core as extracted by Magic with capacitance only, with M1's distributed gate resistance and the RFIN wiring added as an estimate, and every other block on its schematic with junction areas. The worst figure is taken over the five corners of the sign-off configuration (tt, ss_hot, ss_hot_rlow, ff_cold, ss_cold), and for the rows marked with seeds also over six mismatch seeds at each corner.
 
@@ -182,9 +182,9 @@ The figures in the table come from ``signoff sim signoff/almada_lna.toml`` runs 
      -
      - at most 24 mW at tt
      - startup
-   * - Peak supply power while calibrating
-     - 28.6 mW
-     - 37.8 mW, tt seed
+   * - Peak supply power while calibrating, present core
+     - 34.4 mW
+     - 36.3 mW, tt seed
      - under 30 mW at tt (design target)
      - startup, seeds
    * - RFOUT after the quiet kick, first 2 ns
@@ -303,7 +303,7 @@ After ENA rises, lna_cal synchronises it in two cycles and holds the sensor in i
    * - 200 ns, rising edge
      - decision taken, next bit
 
-In the settle phase both replica gates sit at the centre of the resistor string, which is tied to RFIN, and the preamplifier is auto-zeroed. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. ENA low or RST_N low clears lna_cal at once. While calibrating, the eighth-scale replicas add an eighth of the stage current each, and the supply power peaks at the highest code that the search tries (28.6 mW at tt, the startup bench, extracted core).
+In the settle phase both replica gates sit at the centre of the resistor string, which is tied to RFIN, and the preamplifier is auto-zeroed. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. ENA low or RST_N low clears lna_cal at once. While calibrating, the eighth-scale replicas add an eighth of the stage current each, and the supply power peaks at the highest code that the search tries (34.4 mW at tt on the present core, cal_peak_mw of the startup bench of signoff/almada_lna_rc.toml in the fresh-clone ``.ci/run`` with the saturated bleed mirror, extracted layout with wiring resistance).
 
 .. image:: gain_code.png
 

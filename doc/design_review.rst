@@ -86,7 +86,7 @@ The table keeps the faults found by reviewing the plan before design, the cases 
      - minor
      - The first trials of the search drew too much power with half-scale replicas.
      - Eighth-scale replicas with a load of 8 RL. Cal_peak_mw is printed beside the power row.
-     - startup (cal_peak_mw is instantaneous, 28.6 mW at tt against the 30 mW design target, and up to 37.8 mW on the tt seeds (pending, cal_peak_power))
+     - startup (cal_peak_mw is instantaneous, 34.4 mW at tt with wiring resistance against the 30 mW design target, and up to 36.3 mW on the tt seeds (pending, cal_peak_power))
    * - 16
      - serious
      - A DC block in series with RFB gave a negative input conductance at low frequency.

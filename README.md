@@ -119,7 +119,7 @@ doc/datasheet.rst (Real-number model) gives its equation, ports and table.
 | RFIN | input | 50 ohm RF input, DC-biased at M1's gate voltage (about 0.75 to 0.85 V). The board supplies the 15 pF DC block. |
 | RFOUT | output | to the mixer input, 1 kohm in parallel with 70 fF behind the mixer's DC block |
 | IREF | input | 20 uA reference current into the IP |
-| ENA | input | enables the IP, asynchronous. Low is power-down, and a rising edge starts a calibration. |
+| ENA | input | enables the IP, asynchronous. Low is power-down, and a rising edge starts a calibration. ENA must rise only after VDD has settled inside 1.71 to 1.89 V with CLK running, and a calibration that starts during the supply ramp fails. |
 | CLK | input | 10 MHz calibration clock |
 | RST_N | input | asynchronous reset of lna_cal |
 | CAL_DONE | output | high once the code is held |
@@ -131,7 +131,7 @@ The IP operates from -40 to 85 C.
 
 After ENA rises, lna_cal synchronises it, holds the sensor in its settle phase for two cycles, and then runs a binary search of ten cycles, two for each bit. In each bit the comparator's preamplifier is auto-zeroed while both replica gates sit at the string centre, which is tied to RFIN. At STEP the replica gates move one unit dV/2 either side of the centre and the reference plates move k = 8 units either side, so the comparator sees gm*RL*dV less k*dV. A decision of gain above target clears the trial bit. The code is then held, the sensor and comparator are powered down, and CAL_DONE rises 15 cycles after ENA.
 
-The code is held while the chip's temperature changes. A code found at one end of the temperature range and held at the other keeps the gain rows in either direction and the noise-figure rows wherever the corner itself meets them (gain_warmed, nf_warmed, gain_cooled and nf_cooled in Results). At ss_hot the code found at -40 C is the one found at 85 C, so nf_warmed misses there by exactly the 0.033 dB of the nf row. ENA therefore need not be cycled after a temperature change inside the range. Changes between inner temperatures are smaller and have not been simulated.
+The code is held while the chip's temperature changes. A code found at one end of the temperature range and held at the other keeps the gain rows in either direction and the noise-figure rows wherever the corner itself meets them (gain_warmed, nf_warmed, gain_cooled and nf_cooled in Results). At ss_hot the code found at -40 C is the one found at 85 C, so nf_warmed misses there by exactly the 0.033 dB of the nf row. ENA therefore need not be cycled after a temperature change inside the range. Changes between inner temperatures are smaller and have not been simulated. This temperature window holds at the supply at which the code was found. A code held across the supply range fails the noise-figure and gain-spread rows, so ENA must be cycled after the supply has moved by more than the 40 mV of the supply-step row (supply_step).
 
 ## Files
 

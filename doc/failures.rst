@@ -253,4 +253,4 @@ At ss_hot_rlow the search ran to code 31 on many mismatch seeds, and there the s
 
 The mirror is now 48/1 um in twelve fingers, and the replicas' bleeds are switched at their gates, with no device in series. Each change alone was run in the same sweep: the mirror alone gave a margin of at most 3.1 mV and -4.3 mV at code 31, the gate switch alone at most 3.1 mV and -4.6 mV at code 31. Together the margin is 3.8 mV at code 24, 8.7 mV at code 28 and 7.5 mV at code 31. The same twelve seeds now end at codes 20 to 28 with wiring resistance, at 13.10 to 13.66 dB against 13.72 dB at tt (the same ``signoff sim`` command, and the startup bench at tt). In the fresh-clone ``.ci/run`` they end at codes 20 to 28 on the capacitance-only extraction too, at 13.93 to 14.57 dB against 14.47 dB at tt, 0.545 dB at most under it (the rows gain_cal_rlow and code_rlow).
 
-The bleed now follows IDAC at ss_hot too, where the narrow mirror had already left saturation at the held code, and the bleed's noise adds to M1's. At ss_hot on the extraction with wiring resistance the noise figure reads 5.033 dB against 5.017 dB and S11 -6.57 dB against -6.60 dB (``signoff sim signoff/almada_lna_rc.toml rf --corner ss_hot --samples 0`` on both trees). Two other changes were tried in the sweep and not kept. A cascode bias of its own, a copy of one M4 finger at its density above a resistor, lowered D1 to about 0.37 V and made the margin rise with the code, but it stayed below zero at every code, because M1's current at a given code fell by about 5% with its drain voltage. A bleed of 64 IDAC read margins of up to 11.8 mV, but it raised the bleed at the held code at ss_hot by 43%, and its noise figure was not run.
+The bleed now follows IDAC at ss_hot too, where the narrow mirror had already left saturation at the held code, and the bleed's noise adds to M1's. At ss_hot on the extraction with wiring resistance the noise figure reads 5.033 dB against 5.017 dB and S11 -6.57 dB against -6.60 dB (``signoff sim signoff/almada_lna_rc.toml rf --corner ss_hot --samples 0`` on both trees). Between the fresh-clone ``.ci/run`` before the change and the one after it, four other figures moved the wrong way, by amounts that were not analysed further: the gain change for a 40 mV supply step at ss_cold, already over its row, from 0.320 to 0.333 dB on the capacitance-only extraction and from 0.310 to 0.323 dB with wiring resistance, S11 at ss_cold with wiring resistance from -7.50 to -7.44 dB, the gain change with the package at ff_cold from 0.508 to 0.509 dB, and the held power at tt from 23.91 to 23.97 mW, still under its row. Two other changes were tried in the sweep and not kept. A cascode bias of its own, a copy of one M4 finger at its density above a resistor, lowered D1 to about 0.37 V and made the margin rise with the code, but it stayed below zero at every code, because M1's current at a given code fell by about 5% with its drain voltage. A bleed of 64 IDAC read margins of up to 11.8 mV, but it raised the bleed at the held code at ss_hot by 43%, and its noise figure was not run.

@@ -18,8 +18,8 @@ XRLB2 LB VB VSS sky130_fd_pr__res_high_po_5p73 l=4.4
 * replica bleeds switched at their gates, on VBP while sensing and at VDD when off
 * No switch is placed in series with the bleeds, because at ss and 85 C its source would sit near
 * 1.3 V and starve them, and the replicas' loads would carry the difference.
-XNBG VBP SEN BG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPBG BG SEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNBG VBP SEN BG VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, VBP sits below 0.5 V where an NMOS passes it well
+XPBG BG SEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, holds the idle gates at VDD
 
 * gate hold capacitors, 1 pF against frozen noise
 XCGA GA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
